@@ -16,6 +16,8 @@ M3_PERIMETER = 40.99e-18  # F/um
 M3 = (70, 20)
 CAPM = (89, 44)
 FREQUENCY = 1e4
+SUBSTRATE = re.compile(r"untied_substrate|VSUBS|w_n?\d+_n?\d+#")
+PIECE = re.compile(r"\.[nt]\d+$")  # a piece of a net that extresist split
 
 
 class CapError(Exception):
@@ -120,6 +122,53 @@ def spice_value(word):
     return float(match.group(1)) * scale[suffix]
 
 
+# WIRING
+def subcircuits(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def wiring(netlist, cell):
+    """Capacitance between each pair of nets of cell, with the subcircuits
+    flattened, the pieces of each net joined and every substrate node as one."""
+    parts = subcircuits(pathlib.Path(netlist).read_text())
+    if cell not in parts:
+        raise CapError(f"{netlist}: no subcircuit {cell}")
+    totals = {}
+
+    def node(name, nets, prefix):
+        base = PIECE.sub("", name)
+        if base in nets:
+            return nets[base]
+        return "substrate" if SUBSTRATE.fullmatch(base) else prefix + base
+
+    def walk(part, nets, prefix):
+        for words in parts[part][1]:
+            kind = words[0][0].upper()
+            inner = [word for word in words[1:] if word in parts]
+            if kind == "X" and inner:
+                pins = words[1:words.index(inner[0])]
+                walk(inner[0], {pin: node(net, nets, prefix) for pin, net in zip(parts[inner[0]][0], pins)}, f"{prefix}{words[0]}/")
+            elif kind == "C" and len(words) >= 4:
+                pair = tuple(sorted((node(words[1], nets, prefix), node(words[2], nets, prefix))))
+                if pair[0] != pair[1]:
+                    totals[pair] = totals.get(pair, 0.0) + spice_value(words[3])
+
+    walk(cell, {}, "")
+    return totals
+
+
 def agree(hand, other, tolerance):
     """True when other lies within the relative tolerance of hand."""
     if hand <= 0 or other <= 0:
@@ -132,8 +181,14 @@ def main(argv=None):
     parser.add_argument("--cell", default="c_int")
     parser.add_argument("--bottom", default="VDD")
     parser.add_argument("--run", default="/tmp/eistile_cap_check")
+    parser.add_argument("--wiring", metavar="NETLIST", help="only list the capacitance between the nets of NETLIST")
     arguments = parser.parse_args(argv)
     cell = arguments.cell
+    if arguments.wiring:
+        pairs = wiring(arguments.wiring, cell)
+        print(spice.rst_table(["net", "net", "capacitance"], [(a, b, f"{farads * 1e15:.1f} fF") for (a, b), farads in sorted(pairs.items())]))
+        return 0
+
     layout_netlist = pathlib.Path(f"build/netlist/{cell}.spice")
     extracted = pathlib.Path(f"build/extracted/{cell}.spice")
     subprocess.run(["signoff", "extract", "signoff/osc.toml", cell], check=True, capture_output=True)

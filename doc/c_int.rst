@@ -24,10 +24,9 @@ VDD to substrate  2081 um2, 518 um  47.0 fF    38.6 fF    -17.8 %     yes
 ================  ================  =========  =========  ==========  ======
 
 - The hand value of C1 and C2 counts the MiM units only. The extracted value
-  adds the wiring: about 87 fF from each top-plate track to the bottom
-  plates, 7 fF between C1 and C2, and up to 11 fF to the substrate. This is
-  5 % of C, inside the 10 % that the plan allows on an integrating node, and
-  it lowers the oscillation frequency by about 2.5 %.
+  adds the wiring listed in the next section. This is about 5 % of C, inside
+  the 10 % that the plan allows on an integrating node. By equation (8) f
+  falls in proportion to C, so the wiring lowers f by about 5 %.
 - The bottom plate to substrate uses Magic's typical metal 3 coefficients
   (12.37 aF/um² and 40.99 aF/um) on the whole metal 3 area and perimeter.
   Extraction gives less because the plates and the MiM above them shield
@@ -35,6 +34,40 @@ VDD to substrate  2081 um2, 518 um  47.0 fF    38.6 fF    -17.8 %     yes
 - The check passes when each capacitor lies within 10 % and the bottom plate
   within 50 % of its hand value, which catches a factor of 2 or a missing
   unit. tests/test_cap_check.py runs it in CI.
+
+Wiring capacitance
+------------------
+
+The figures below come from the netlist that signoff simulates. Its pex check
+writes it, and ``signoff extract signoff/osc.toml c_int`` copies it to
+build/extracted/c_int.spice. It is Magic's flat extraction of the GDS, with
+capacitance only. The table is made by
+``python3 -m analysis.cap_check --wiring build/extracted/c_int.spice``.
+
+=========  ======================  ============  ======================
+top plate  to bottom plates (VDD)  to substrate  to the other top plate
+=========  ======================  ============  ======================
+C1         85.6 fF                 11.4 fF       6.8 fF
+C2         88.1 fF                 3.3 fF        6.8 fF
+=========  ======================  ============  ======================
+
+The bottom plates (VDD) have 38.6 fF to the substrate. The closed loop must
+carry these figures. Together they add about 104 fF to C1 and 98 fF to C2,
+as the ac run above shows.
+
+``make pex`` gives about 90 fF from each top plate to the substrate instead,
+and its substrate figures must not be used for c_int. Its scripts/extract.tcl runs
+extresist, which adds each unit's 20.5 fF between the plates to both plates
+again as capacitance to the substrate, so that coupling is counted twice.
+The extraction that signoff runs has no resistance and counts it once.
+
+After ``make build/pex/c_int.spice``, the command
+``python3 -m analysis.cap_check --wiring build/pex/c_int.spice`` gives the
+coupling of the table above, but 94.3 fF from C1, 89.8 fF from C2 and
+206.8 fF from VDD to the substrate. With ``--cell eis_mim_unit`` it gives
+20.5 fF between the plates of a unit and 22.6 fF from its top plate to the
+substrate. The repeated 20.5 fF per unit makes up 82 fF of the difference on
+each capacitor.
 
 The MiM corners (0.879 and 1.128 of typical) were not run here. They are
 part of the corner set of the oscillator's specification.

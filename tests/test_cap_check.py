@@ -40,6 +40,58 @@ def test_substrate_missing_or_garbled(tmp_path):
         cap_check.substrate_capacitance(tmp_path / "none.spice", "VSS")
 
 
+HIERARCHY = """* two units under one cell
+.subckt unit TOP BOT w_10_10#
+X0 TOP.t0 BOT.t0 sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+R0 TOP TOP.t0 0.02
+C0 TOP BOT 20f
+C1 TOP w_10_10# 2f
+C2 TOP.t0 w_10_10# 3f
+C3 a_5_5# w_10_10# 9f
+.ends
+
+.subckt pair A B VDD
+Xunit_0 A VDD w_0_100# unit
+Xunit_1 B VDD w_0_100# unit
+C0 A B 1.5f
+C1 A.n2 w_0_100# 0.5f
+C2 VDD w_0_100# -1f
+C3 VDD.n1 VDD 4f
+.ends
+"""
+
+
+def test_wiring_flattens_units_and_joins_pieces(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(HIERARCHY)
+    pairs = cap_check.wiring(path, "pair")
+    expected = {
+        ("A", "B"): 1.5e-15,
+        ("A", "VDD"): 20e-15,
+        ("B", "VDD"): 20e-15,
+        ("A", "substrate"): 5.5e-15,
+        ("B", "substrate"): 5e-15,
+        ("VDD", "substrate"): -1e-15,
+        ("Xunit_0/a_5_5#", "substrate"): 9e-15,
+        ("Xunit_1/a_5_5#", "substrate"): 9e-15,
+    }
+    assert pairs == pytest.approx(expected)
+
+
+def test_wiring_of_a_flat_netlist():
+    pairs = cap_check.wiring(f"{CASES}/extracted.spice", "c_int")
+    assert pairs == pytest.approx({("C1", "C2"): 7.15196e-15, ("VSS", "substrate"): 38.8023e-15 + 1.2e-15})
+    with pytest.raises(cap_check.CapError):
+        cap_check.wiring(f"{CASES}/extracted.spice", "c_other")
+
+
+def test_wiring_table(capsys):
+    assert cap_check.main(["--wiring", f"{CASES}/extracted.spice"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[3].split() == ["C1", "C2", "7.2", "fF"]
+    assert lines[4].split() == ["VSS", "substrate", "40.0", "fF"]
+
+
 @pytest.mark.parametrize("other,expected", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_agreement_limit_both_sides(other, expected):
     assert cap_check.agree(1.0, other, 0.10) is expected

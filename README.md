@@ -81,7 +81,7 @@ On a fresh machine of the project's kind:
 
 `make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. Nothing under build/ is committed, and no GDS is.
 
-The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, klayout) and the Debian packages that it uses.
+The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs numpy, scipy, pytest and klayout (the KLayout Python module) from PyPI with pip, and installs make, tcl8.6 and patch with apt-get when their commands are missing.
 
 ## Sign-off
 

@@ -1,12 +1,15 @@
 # Review of the pfet companding integrators (cells/integrator.spice)
 
 Everything below was run with ngspice 45, one thread per run, at most three
-runs at once, from scripts in a scratch folder outside the repository. The
-scripts are not kept, so the commands named below cannot be rerun from here. The models come from the combined sky130A library. MiM corners were
-added by including parameters_cap_low/high.spice after the section, as
-analysis/eq8.py does. Nothing in the repository was changed by the review. The review table in doc/design_review.rst (R4 to R10) keeps its findings.
+runs at once, from scripts in a scratch folder outside the repository. Those
+scripts and their decks were not kept. None of the commands named below can
+be rerun from the repository, and each is marked so where it appears. The
+models come from the combined sky130A library. MiM corners were added by
+including parameters_cap_low/high.spice after the section, as analysis/eq8.py
+does. Nothing in the repository was changed by the review. The review table
+in doc/design_review.rst (R4 to R10) keeps its findings.
 
-Most findings use a closed-loop bench (osc.py). It holds both cells at
+Most findings use a closed-loop bench (osc.py, not kept, so it cannot be rerun from the repository). It holds both cells at
 transistor level, with four MiM units from CAP to VDD on each cell, and
 ideal, lag-free B-sources in place of the F cell and the mirrors:
 
@@ -25,18 +28,18 @@ the finished oscillator.
 
 | ID | Severity | Failing case (numbers from a run) | Limit broken | Deck / command | Smallest fix seen |
 |----|----------|-----------------------------------|--------------|----------------|-------------------|
-| F1 | high | See F1 below. With tt_mm at seeds 1 to 30 and I_O = 20 nA, the lossless reference has sigma 0.173 (0.705 to 1.298 I_O) and the lossy small-signal gain has sigma 0.099 (0.855 to 1.205). In closed loop at G_F = 0.90, 8 of the 12 seeds run die out, and 3 more settle with THD of x between 7.9 and 9.8 %. | Rows 3 and 4 on mismatch seeds. sigma(x0) at most 0.029 and sigma(G) at most 1.5 % (eq6.rst). | `python3 mismatch.py`, `python3 run_mm.py` | Area cannot close the gap. The x0 must be cancelled by construction (see F1). |
-| F2 | high | The ncasc and pbias lines bias each other and have a zero-current state. With ideal F and G_F = 1.10 at 3.3 V, neither ss -40 C nor sf -40 C oscillates at 200 nA within 300 us: 1 crossing, y held at -1.000. | Row 3 at ss and sf, 200 nA | `python3 startup_bias.py`, `python3 run_osc4.py` | Drive XNCSRC's gate from pcasc_top, not pbias. Shown to work (`python3 run_fix.py`). |
-| F3 | high | The two integrators alone lag 0.385 rad at tt, 44.3 kHz (0.419 rad with the well capacitance), and 0.47 rad at ss. At G_F = 1.10 with ideal F, THD of x is 6.94 % and THD of y 7.52 % at tt, and THD exceeds 5 % at every corner run. | Lag held near 0.1 rad (locked). Row 4. | `python3 aclag.py`, `python3 run_osc1.py`, `run_osc3.py` | Cut the lag at the loop nodes (odrain of the lossless cell first). This conflicts with F1. |
-| F4 | high | At ff 85 C and fs 85 C, 20 nA, the loop runs at 29.24 and 29.34 kHz. That is with G_F = 0.90, the well capacitance and the drawn c_int with its extracted wiring. At G_F = 1.10 without those additions it runs at 29.35 and 29.49 kHz. eq8 predicts 33.0 kHz. | Row 1 (30 kHz minimum) | `python3 run_osc2.py`, `run_osc3.py`, `run_osc5.py` | Re-centre k on the closed-loop ff minimum and ss maximum (about 3/2, by calculation only). |
-| F5 | medium | eq8 counts only the n-well of XD. Eight more source-tied wells sit on signal nodes, about 11.2 fF each (see F5). They add 0.034 rad of lag at tt and 0.038 rad at ss, and take 2.5 % off f (38.62 to 37.66 kHz at G_F = 1.10). | 0.1 rad lag budget, eq8's capacitance table | `aclag.py` (cells c, d), `run_osc3.py` (osc_tt_wells) | Tie the cascode wells to VDD. That leaves source-tied wells only on XB, XD and XB2, which the translinear loops need. |
-| F6 | low | At tt and 20 nA, a VDD step from 3.0 to 3.6 V in 1 us moves I_out of the lossy cell by +28.7 % for a moment (+34.8 % with the well capacitance). The static change is +0.21 %. | None of the binding rows. It contradicts eq8's statement that a supply step does not move V_SG(XO). | `python3 supply_step.py` | Reword the claim to apply to static supply changes only. |
-| F7 | low | eq8 gives the MiM 15.81 um sides, and the kit model adds 0.15 um to that, which gives 2.038 pF at tt. The drawn c_int units are 15.66 um (1.9996 pF). The extracted array is 2.103 pF. | eq8's frequency table (1.9 % on C) | Reading eq8.py against cells/c_int.spice and doc/c_int.rst | Pass w = l = 15.66 and add the extracted wiring capacitance. |
+| F1 | high | See F1 below. With tt_mm at seeds 1 to 30 and I_O = 20 nA, the lossless reference has sigma 0.173 (0.705 to 1.298 I_O) and the lossy small-signal gain has sigma 0.099 (0.855 to 1.205). In closed loop at G_F = 0.90, 8 of the 12 seeds run die out, and 3 more settle with THD of x between 7.9 and 9.8 %. | Rows 3 and 4 on mismatch seeds. sigma(x0) at most 0.029 and sigma(G) at most 1.5 % (eq6.rst). | `python3 mismatch.py`, `python3 run_mm.py`, neither kept, so neither can be rerun from the repository | Area cannot close the gap. The x0 must be cancelled by construction (see F1). |
+| F2 | high | The ncasc and pbias lines bias each other and have a zero-current state. With ideal F and G_F = 1.10 at 3.3 V, neither ss -40 C nor sf -40 C oscillates at 200 nA within 300 us: 1 crossing, y held at -1.000. | Row 3 at ss and sf, 200 nA | `python3 startup_bias.py`, `python3 run_osc4.py`, neither kept, so neither can be rerun from the repository | Drive XNCSRC's gate from pcasc_top, not pbias. Shown to work (`python3 run_fix.py`, not kept, so it cannot be rerun from the repository). |
+| F3 | high | The two integrators alone lag 0.385 rad at tt, 44.3 kHz (0.419 rad with the well capacitance), and 0.47 rad at ss. At G_F = 1.10 with ideal F, THD of x is 6.94 % and THD of y 7.52 % at tt, and THD exceeds 5 % at every corner run. | Lag held near 0.1 rad (locked). Row 4. | `python3 aclag.py`, `python3 run_osc1.py`, `run_osc3.py`, none kept, so none can be rerun from the repository | Cut the lag at the loop nodes (odrain of the lossless cell first). This conflicts with F1. |
+| F4 | high | At ff 85 C and fs 85 C, 20 nA, the loop runs at 29.24 and 29.34 kHz. That is with G_F = 0.90, the well capacitance and the drawn c_int with its extracted wiring. At G_F = 1.10 without those additions it runs at 29.35 and 29.49 kHz. eq8 predicts 33.0 kHz. | Row 1 (30 kHz minimum) | `python3 run_osc2.py`, `run_osc3.py`, `run_osc5.py`, none kept, so none can be rerun from the repository | Re-centre k on the closed-loop ff minimum and ss maximum (about 3/2, by calculation only). |
+| F5 | medium | eq8 counts only the n-well of XD. Eight more source-tied wells sit on signal nodes, about 11.2 fF each (see F5). They add 0.034 rad of lag at tt and 0.038 rad at ss, and take 2.5 % off f (38.62 to 37.66 kHz at G_F = 1.10). | 0.1 rad lag budget, eq8's capacitance table | `aclag.py` (cells c, d), `run_osc3.py` (osc_tt_wells), neither kept, so neither can be rerun from the repository | Tie the cascode wells to VDD. That leaves source-tied wells only on XB, XD and XB2, which the translinear loops need. |
+| F6 | low | At tt and 20 nA, a VDD step from 3.0 to 3.6 V in 1 us moves I_out of the lossy cell by +28.7 % for a moment (+34.8 % with the well capacitance). The static change is +0.21 %. | None of the binding rows. It contradicts eq8's statement that a supply step does not move V_SG(XO). | `python3 supply_step.py`, not kept, so it cannot be rerun from the repository | Reword the claim to apply to static supply changes only. |
+| F7 | low | eq8 gives the MiM 15.81 um sides, and the kit model adds 0.15 um to that, which gives 2.038 pF at tt. The drawn c_int units are 15.66 um (1.9996 pF). The extracted array is 2.103 pF. | eq8's frequency table (1.9 % on C) | Reading eq8.py against cells/c_int.spice and doc/c_int.rst. No script was used, and all three files are in the repository. The 15.81 um is in analysis/eq8.py as it stood before commit 6694686. | Pass w = l = 15.66 and add the extracted wiring capacitance. |
 
 ### F1 detail, mismatch
 
-DC at I_O = 20 nA, one deck per seed, both cells in it (`mismatch.py`,
-runs/mm_N):
+DC at I_O = 20 nA, one deck per seed, both cells in it (`mismatch.py` into
+runs/mm_N, not kept, so it cannot be rerun from the repository):
 
 | Quantity | Nominal tt | Mean over 30 seeds | sigma | Min | Max |
 |----------|-----------|------|-------|-----|-----|
@@ -54,7 +57,8 @@ divided by sqrt(WL) (sw_mm_vth0 in models_global.spice), which is 4.2 mV per
 4.2 mV / (n U_T = 47.6 mV), or 8.9 % on I(XD). The lossless reference also
 carries the XR, XB2, XF, XQ loop and the bias mirrors.
 
-Closed loop, tt_mm, G_F = 0.90, 20 nA, 4 ms (`run_mm.py`). The nominal tt
+Closed loop, tt_mm, G_F = 0.90, 20 nA, 4 ms (`run_mm.py`,
+not kept, so it cannot be rerun from the repository). The nominal tt
 loop at this G_F gives THD 2.98 % on x and 3.61 % on y, with peak x 0.366:
 
 | Seed | Reference | Gain | Result |
@@ -66,7 +70,7 @@ loop at this G_F gives THD 2.98 % on x and 3.61 % on y, with peak x 0.366:
 | 8 | 0.969 | 0.875 | settles, peak x 0.105, THD x 0.65 % |
 
 At G_F = 1.10, seed 4 gives THD of x 18.3 % and seed 12 gives 15.0 %
-(`run_osc1.py`). Meeting sigma(x0) = 0.02 by area would take about
+(`run_osc1.py`, not kept, so it cannot be rerun from the repository). Meeting sigma(x0) = 0.02 by area would take about
 1270 um² per loop device, 40 times the present 32 um². The lag of F3 would
 grow by roughly the same factor. The offset therefore has to be removed by
 construction, not by sizing. One way is to reference the F-cell input to a
@@ -78,7 +82,7 @@ pair's mismatch remains in x0.
 XNCSRC (gate on pbias) feeds the ncasc diodes, and XPBCASC (gate on ncasc)
 carries the pbias current. Nothing starts this pair. The table shows the
 lossy cell alone, I_in = I_O, VDD ramped to 3.3 V (`startup_bias.py`,
-`bias_op.py`):
+`bias_op.py`, neither kept, so neither can be rerun from the repository):
 
 | Corner, I_O, ramp | ncasc at end (V) | ncasc at op (V) | I_out / I_in at end |
 |-------------------|------------------|-----------------|---------------------|
@@ -108,7 +112,7 @@ mismatch and lag at the other corners were not checked.
 
 The excess phase comes from AC at the corner's eq8 frequency. For the lossy
 cell it is the phase beyond atan(omega tau), with tau taken from |H|. For
-the lossless cell it is the phase beyond -90 degrees (`aclag.py`):
+the lossless cell it is the phase beyond -90 degrees (`aclag.py`, not kept, so it cannot be rerun from the repository):
 
 | Corner, I_O, f | Lossy (rad) | Lossless (rad) | Sum (rad) | Sum with well capacitance (rad) |
 |----------------|-------------|----------------|-----------|---------------------------------|
@@ -180,23 +184,24 @@ well is 13.8 fF and a one-finger well 3.5 fF. The wells sit on these nodes:
 
 The kit's n-well diode (pd2nw, with its sidewall term) gives about 19 fF per
 four-finger well at 2.3 V. Magic's extraction leaves the sidewall out. The
-deck with the well capacitors added is integrator_wells.spice.
+deck with the well capacitors added is integrator_wells.spice. It was not
+kept, so it cannot be rerun from the repository.
 
 ## Checked and held
 
 | Check | Result | Limit | Run |
 |-------|--------|-------|-----|
-| Supply, tt, G_F = 0.90, 20 nA | 40.22 kHz at 3.0 V, 40.36 kHz at 3.6 V (+0.35 %) | ±5 % (row 6) | run_osc5.py |
-| Static supply, lossy cell, tt, 20 nA | I_out +0.21 % from 3.0 to 3.6 V | | supply_step.py |
-| Current of both cells at 20 nA, including 2 x 20 nA into IB | 346 to 358 nA in the nominal corner runs, 322 to 402 nA over the mismatch seeds, 397 nA with the F2 fix | 1 uA for the whole block (row 5), so about 645 nA is left for the F cell, mirrors and IO mirror | osc runs |
-| Lossy headroom, ss -40 C, 3.0 V, 200 nA, I_in 0.3 to 3 I_O | I_out / I_in between 1.057 and 0.998. XNCASC falls into triode (V_DS 31 mV at I_O, 10 mV at 3 I_O), but XNSINK keeps 0.76 to 0.79 V. At sf -40 C, 3.0 V, XNCASC has 49 to 19 mV. At ss, 20 nA, 3.0 V it keeps 290 mV. | | headroom.py |
-| Lossless op, tt, 200 nA | The 1e9 s hold bench converges to I_out = 1.4 nA (a latched dc solution). In transient the 200 nA loop oscillates normally (361.7 kHz), so this is a bench artefact. | | op200.py, run_osc2.py |
-| n-well to substrate leakage, ff 85 C, 93.6 um², 39 um, 2.3 V | 3.3 pA, 0.23 % of XD's 1.4 nA at I_O = 1 nA. An off 8/1 pfet leaks 1.1 pA. | | leak.py |
-| ff 85 C, 1 nA, G_F = 0.90 | settles (spread 0.008 %), 1.632 kHz, THD x 3.04 %, y 2.62 % | | run_mm.py (osc_ff_1n) |
-| Tuning slope, tt, G_F = 1.10 | 4.060, 38.62 and 361.7 kHz at 2, 20 and 200 nA, slopes 0.978 and 0.971 per decade | 0.9 to 1.1 | run_osc1.py, run_osc2.py |
-| Tuning slope, ss -40 C with the F2 fix | 54.9 to 497 kHz, slope 0.957 | 0.9 to 1.1 | run_fix.py |
-| Tuning slope, ff 85 C, G_F = 0.90 | 1.632 to 30.40 kHz over 1 to 20 nA, slope 0.976 | 0.9 to 1.1 | run_mm.py, run_osc5.py |
-| Settling of every nominal run that oscillated | spread of the last 10 swings 0.002 to 0.05 % | 5 % | osc runs |
+| Supply, tt, G_F = 0.90, 20 nA | 40.22 kHz at 3.0 V, 40.36 kHz at 3.6 V (+0.35 %) | ±5 % (row 6) | run_osc5.py, not kept, so it cannot be rerun from the repository |
+| Static supply, lossy cell, tt, 20 nA | I_out +0.21 % from 3.0 to 3.6 V | | supply_step.py, not kept, so it cannot be rerun from the repository |
+| Current of both cells at 20 nA, including 2 x 20 nA into IB | 346 to 358 nA in the nominal corner runs, 322 to 402 nA over the mismatch seeds, 397 nA with the F2 fix | 1 uA for the whole block (row 5), so about 645 nA is left for the F cell, mirrors and IO mirror | osc runs, none kept, so none can be rerun from the repository |
+| Lossy headroom, ss -40 C, 3.0 V, 200 nA, I_in 0.3 to 3 I_O | I_out / I_in between 1.057 and 0.998. XNCASC falls into triode (V_DS 31 mV at I_O, 10 mV at 3 I_O), but XNSINK keeps 0.76 to 0.79 V. At sf -40 C, 3.0 V, XNCASC has 49 to 19 mV. At ss, 20 nA, 3.0 V it keeps 290 mV. | | headroom.py, not kept, so it cannot be rerun from the repository |
+| Lossless op, tt, 200 nA | The 1e9 s hold bench converges to I_out = 1.4 nA (a latched dc solution). In transient the 200 nA loop oscillates normally (361.7 kHz), so this is a bench artefact. | | op200.py, run_osc2.py, neither kept, so neither can be rerun from the repository |
+| n-well to substrate leakage, ff 85 C, 93.6 um², 39 um, 2.3 V | 3.3 pA, 0.23 % of XD's 1.4 nA at I_O = 1 nA. An off 8/1 pfet leaks 1.1 pA. | | leak.py, not kept, so it cannot be rerun from the repository |
+| ff 85 C, 1 nA, G_F = 0.90 | settles (spread 0.008 %), 1.632 kHz, THD x 3.04 %, y 2.62 % | | run_mm.py (osc_ff_1n), not kept, so it cannot be rerun from the repository |
+| Tuning slope, tt, G_F = 1.10 | 4.060, 38.62 and 361.7 kHz at 2, 20 and 200 nA, slopes 0.978 and 0.971 per decade | 0.9 to 1.1 | run_osc1.py, run_osc2.py, neither kept, so neither can be rerun from the repository |
+| Tuning slope, ss -40 C with the F2 fix | 54.9 to 497 kHz, slope 0.957 | 0.9 to 1.1 | run_fix.py, not kept, so it cannot be rerun from the repository |
+| Tuning slope, ff 85 C, G_F = 0.90 | 1.632 to 30.40 kHz over 1 to 20 nA, slope 0.976 | 0.9 to 1.1 | run_mm.py, run_osc5.py, neither kept, so neither can be rerun from the repository |
+| Settling of every nominal run that oscillated | spread of the last 10 swings 0.002 to 0.05 % | 5 % | osc runs, none kept, so none can be rerun from the repository |
 
 ## Not checked
 
