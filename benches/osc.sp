@@ -1,0 +1,26 @@
+* osc bench: power-up of osc_core from a supply and control ramp, no initial conditions
+.param cycles=80
+.param fest={2.2e12*io}
+.param ramp={2/fest}
+
+VSUP vdd 0 PWL(0 0 {ramp} {vdd})
+IIO vdd iom PWL(0 0 {ramp} {io})
+VIO iom io 0
+VOI vdd outi 0
+VOQ vdd outq 0
+XDUT vdd 0 io outi outq osc_core
+
+.tran {0.01/fest} {cycles/fest} 0 {0.01/fest}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+let outi = i(voi)
+let outq = i(voq)
+let idd = -i(vsup)
+let io = i(vio)
+wrdata osc.txt outi outq idd io
+.endc
+.end
