@@ -4,17 +4,19 @@
 
 * LOSSLESS INTEGRATOR
 * PA, PB and D share the source s and T holds D at I_D, so PA and PB carry
-* 4/10 I_D times the ratio of their gate current to that of X. With one-finger
+* 8/20 I_D times the ratio of their gate current to that of X. With one-finger
 * input diodes against two-finger states, tau dI(X)/dt = I(GA) - I(GB) and
 * tau = n C U_T / (2 I_O).
 .subckt integ VDD VSS GA GB X PB PCAS NC
-XPA ca GA s VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
-XPB X GB s VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
-XD cd X s VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=10
+* D runs at I_O/8 per finger against I_O/2 for a state finger, so s stays above
+* VSS, and the division by I(X) holds, down to x = -0.75.
+XPA ca GA s VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
+XPB X GB s VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
+XD cd X s VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=20
 XT s dd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 * drain cascodes hold PA and D near the voltage of X, where PB's drain sits
-XCA pa NC ca VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
-XCD dd NC cd VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=10
+XCA pa NC ca VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
+XCD dd NC cd VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=20
 * forced current I_D = 5/2 I_O
 XSD sdm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=5
 XSDC dd PCAS sdm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
@@ -43,7 +45,7 @@ XMOC Z PCAS mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 
 * F CELL
 * A = I(X) and B = 2 I(Z) - I(X). Stages A and B each add n U_T ln(B/A) to the
-* gate of M5, so I(M5)/I(M6) = (B/A)^2 and OUT = G I_O (1 + F(u)) with
+* gate of M5, so I(M5)/I(M6) = (B/A)^2 and OUT = G I_O (1 - F(u)) with
 * u = (A - B)/(A + B) and G = I(TO) / (2 I_O) = 33/32.
 .subckt f_lp VDD VSS X Z OUT PB PCAS NC
 * z reference, I(Z) into pz and nz
@@ -75,11 +77,11 @@ XTB rb nz VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
 * MC4 holds M4's drain near q2 and returns A to VDD
 XMC4 VDD vgg w VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
-* output pair, M5 returns to VDD and M6 is the output
+* output pair, M5 is the output and M6 returns to VDD
 XM5 o5 q2 t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XM6 o6 vg t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
-XC5 VDD nco o5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
-XC6 OUT nco o6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
+XC5 OUT nco o5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
+XC6 VDD nco o6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 XTO t nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=132 l=1 nf=33
 
 * tail reference, I_O into NT
@@ -101,7 +103,7 @@ XPOC nco PCAS pom VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 .ends f_lp
 
 * STATE CLAMP
-* FL sources current into X only once I(X) falls to about 1/16 of I_O. Without it
+* FL sources current into X only once I(X) falls to about I_O/16 (at tt). Without it
 * a lossless state driven to zero current winds its capacitor far down, and the
 * loop locks into a clipped relaxation cycle after power-up.
 .subckt clamp VDD VSS X PB PCAS
@@ -134,10 +136,12 @@ XSNC sncm pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
 XSNCC nc2 pcas sncm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 
 * FIRST INTEGRATOR, x
-* a1 = 9/2 - 2(1 + x) - (1 + y) and b1 = 5/2 - G(1 + F), so x' = F - 2x - y.
-XSA1 sa1m pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=9
-XSA1C a1 pcas sa1m VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
-XSB1 sb1m pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=5
+* a1 = 11/2 - 2(1 + x) - (1 + y) - G(1 - F) and b1 = 3/2, so x' = G F - 2x - y + 1 - G.
+* The constant 1 - G only moves the dc of y. Every signal enters through a1, so the
+* charge mirror's gain error scales the whole input, which moves f and leaves G alone.
+XSA1 sa1m pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=88 l=1 nf=11
+XSA1C a1 pcas sa1m VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=3
+XSB1 sb1m pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=3
 XSB1C b1 pcas sb1m VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XMA1 a1 a1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XMB1 b1 b1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
@@ -172,7 +176,7 @@ XCL_1 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCL_2 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCL_3 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCL_4 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XF VDD VSS x1 z b1 pb pcas nc2 f_lp
+XF VDD VSS x1 z a1 pb pcas nc2 f_lp
 
 * OUTPUTS, I(x1)/2 and I(x2)/2
 XOI OUTI x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1

@@ -153,6 +153,16 @@ def test_decaying_ring_is_dead(tmp_path):
     assert figures["idd_ua"] == pytest.approx(IDD * 1e6, rel=0.02)
 
 
+# A ring-down at G_eff = 0.9997 loses 0.2 % a cycle, so ten cycles keep 98 % of
+# their first swing and pass the hold rule. The row asks for a build-up, which a
+# ring-down is not (review finding V7). Listed miss: the rule sees only the last
+# ten cycles.
+@pytest.mark.xfail(strict=True, reason="listed miss V7: a slow ring-down passes the 0.95 hold rule")
+def test_slow_ring_down_is_dead(tmp_path):
+    ring = lambda n: 0.6 * IO * math.exp(2 * math.pi * (0.9997 - 1) * n)
+    assert_dead(post(pair(tmp_path, ring)))
+
+
 def test_growing_ring_oscillates_unsettled(tmp_path):
     ring = lambda n: 0.02 * IO * 1.05 ** n
     figures = post(pair(tmp_path, ring))
