@@ -19,8 +19,110 @@ the method and what was not computed:
 - doc/analysis/f_cell.rst: the F cell, its ratio and sigma(G).
 - doc/c_int.rst: the MiM array against a hand calculation.
 
-Equation (8) with n
--------------------
+The revised loop at transistor level
+------------------------------------
+
+cells/osc_core.spice builds the revised loop: two lossless integrators, the
+damping 2x fed back from a copy of x, and an F cell whose input is
+referenced to a log-domain low-pass of x (w_l = 1/16 of the integrator
+rate). Its own studies run as ``python3 -m analysis.osc_core`` with the
+option named beside each figure. Run folders go to build/studies/osc_core.
+
+Loop type. We chose nfet up-down loops with the bulk on VSS over pfets in
+source-tied wells. The figures that decided it:
+
+=====================  ===================================  =================================
+figure                 pfet, source-tied wells (first cells)  nfet up-down loops (osc_core)
+=====================  ===================================  =================================
+A_VT of the kit        12 mV um                             8.2 mV um
+integrator lag         0.385 rad, two cells (R4)             0.097 and 0.102 rad in the loop
+                                                            (``--lags``)
+well capacitance       about 11 fF on each of eight          none, no source-tied wells
+                       signal nodes (R8)
+headroom, ss -40 C     F cell needs about 3.2 V at 200 nA    settles at 3.0 V, 20 nA
+                       (R14)                                 (review script, V5 rerun)
+=====================  ===================================  =================================
+
+Each integrator holds the forcing device D at I_D = 5/2 I_O on 20 fingers,
+and PA, PB on 8 fingers share its source, so the charge into C is
+8/20 I_D times the ratio of the input's gate current to the state's. With
+one-finger input diodes against two-finger states this is
+tau dI/dt = I(a) - I(b) with tau = n C U_T/(2 I_O). Every signal term of the
+first integrator (damping, y and F) enters through the same node a1, so the
+charge mirror's gain error moves f and not G.
+
+Start threshold and effective G (``--g-start``, the tail TO swept, G_F = 33/32):
+
+=======  ========  =========  =======  =====
+corner   I_O (nA)  threshold  G_start  G_eff
+=======  ========  =========  =======  =====
+tt       2         31.5       0.984    1.048
+tt       20        29.5       0.922    1.119
+tt       200       28.5       0.891    1.158
+ss_cold  2         30.5       0.953    1.082
+ss_cold  20        29.5       0.922    1.119
+ss_cold  200       28.5       0.891    1.158
+ff_hot   2         inf        inf      0.000
+ff_hot   20        31.5       0.984    1.048
+ff_hot   200       29.5       0.922    1.119
+sf_cold  2         29.5       0.922    1.119
+sf_cold  20        27.5       0.859    1.200
+sf_cold  200       26.5       0.828    1.245
+fs_hot   2         36.5       1.141    0.904
+fs_hot   20        31.5       0.984    1.048
+fs_hot   200       30.5       0.953    1.082
+=======  ========  =========  =======  =====
+
+ff_hot at 2 nA does not start at any tail count up to 52 fingers. The
+spread over the other points is -14.8 / +17.4 % about the geometric centre.
+
+- At tt the effective G is 1.048 at 2 nA, 1.119 at 20 nA and 1.158 at
+  200 nA. The plan's budget is +-0.04 over current and corners. The spread
+  over the five corners and three currents is about +-15 %, so the budget
+  is not met (review:g_eff_spread in signoff/pending).
+- G_F = 33/32 was set for an effective G near 1.10 at tt and 20 nA while
+  tt at 2 nA still starts.
+
+In-loop lags at tt, 20 nA (``--lags``): integrator 1 0.097 rad, integrator 2
+0.102 rad, F cell 0.060 rad. The integrators' unity rates are 45.6 and
+50.2 kHz, so f0 = 47.8 kHz.
+
+Revised loop against the transistor loop at tt, 20 nA (``--compare 29.5``,
+analysis/loop.py in its circuit form):
+
+=============  ======  ==========  ===============  ===============  ====================
+model          G       f/f0 model  THD x model (%)  f/f0 transistor  THD x transistor (%)
+=============  ======  ==========  ===============  ===============  ====================
+no lag         1.1225  1.058       2.94             0.956            2.33
+measured lags  1.0158  0.981       2.57             0.956            2.33
+=============  ======  ==========  ===============  ===============  ====================
+
+With the measured lags the model lands within 2.6 % on f/f0 and 0.24 points
+on THD.
+
+Frequency. The schematic runs at 45.7 kHz at tt and 20 nA, and from
+33.3 kHz (ff_hot) to 67.4 kHz (ss_cold) over the five corners
+(``signoff run signoff/osc.toml``, spec/table.md). The window's geometric
+centre would need f 3 % lower, and I_D steps of I_O/2 move f by 10 %, so k
+stays at 2 until it is set again on the extracted netlist (DR3).
+
+Mismatch at tt, 20 nA, seeds 1 to 30 (``--monte-carlo``): sigma(b1) 0.41,
+sigma(b2) 0.23, sigma(x0) 0.21 with the low-pass in place, sigma(G_eff)
+22.7 % about a mean of 1.150, 20 of 30 samples start, and the worst THD is
+100 % on both outputs (dead samples). The offsets are read at the loop's dc
+point, x0 from the F output pair. The budgets are 0.07, 0.07, 0.02 and 2 %,
+so none is met. The one- and two-finger signal devices (input diodes,
+charge mirror, state copies) dominate, as the review estimated (V4).
+
+Supply current at tt, 20 nA, by branch at the dc point (``--branches``): F
+cell 10.1, first integrator 8.2, second integrator 7.1, a1 source 5.4, b2
+source 2.0, b1 source 1.5, the pfet reference, cascode bias, a2 source and
+nc2 stack 1.0 each, low-pass 0.7, clamps 0.5 each, outputs 1.1 and I_O
+itself 1.0, in all 41.9 I_O (0.839 uA), which the supply source confirms to
+0.01 %. In oscillation the bench reads 0.859 uA (43.0 I_O).
+
+First cells: equation (8) with n
+--------------------------------
 
 The integrators are pfet translinear loops around VDD, each loop device in its
 own n-well tied to its source, so the product law holds without n or body
@@ -82,8 +184,8 @@ G      peak x  THD x (%)  THD y (%)  f / f0   cycles to 5 %
   sigma(G) = 1.5 % (``--table sigma``). The 2 % stretch row needs G near 1.05
   and sigma(x0) under 0.004.
 
-The F cell and G
-----------------
+First cells: the F cell and G
+-----------------------------
 
 The F cell (cells/f_cell.spice) is two ratio stages and an output pair of
 nfet 4/1 fingers in weak inversion. Each up/down pair of its loop shares its
@@ -115,13 +217,13 @@ effective 1.111 with the cell's own lag
 What the analysis says about the design
 ---------------------------------------
 
-- k = 7/5 centres the integrators' frequency window, and the predicted
-  tuning slope stays within 0.974 to 0.986 at every corner.
-- The F cell sets G by a finger ratio derived from I_O and meets sigma(G) of
-  1.5 %, so the block keeps one control current.
-- The lag of the integrators (0.385 rad together) and of the F cell
-  (0.16 rad), and the offsets at the F input (sigma 0.17 from the lossless
-  integrator, 0.043 from the F cell), break the budgets that equation (6)
-  sets. Together they also pull the frequency down, so k must be chosen on
-  the closed loop. These stand open in doc/design_review.rst (R4, R5, R7,
-  R11, R12) and in signoff/pending. The oscillator is not assembled yet.
+- The first cells (cells/integrator.spice, cells/f_cell.spice) broke the
+  lag and offset budgets (R4, R5, R11, R12). They stay in the repository
+  for their analyses and are not used by osc_core.
+- osc_core meets freq_20n, thd_20n and idd_20n at all five corners on the
+  schematic, and settle at 2, 20 and 200 nA everywhere except 2 nA at
+  ff_hot and fs_hot.
+- The spread of the effective G over current and corners (about +-15 %)
+  and under mismatch (sigma 22.7 %) is far outside its budget. The
+  mismatch rows fail, and the hot corners at 2 nA do not start. These stand
+  open in doc/design_review.rst and signoff/pending.

@@ -16,7 +16,14 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   and the change. It ran after the change had been committed. Its findings
   and method are in doc/reviews/integrator_change.md.
 - R11 to R14 come from the F-cell analysis itself (doc/analysis/f_cell.rst).
-  The F cell has not had a separate review.
+  The first F cell has not had a separate review.
+- RL1 to RL5 come from the review of the revised plan (the low-pass
+  reference, the damping copy and both integrators lossless).
+- V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
+  only the requirements and the change. Its scripts are in
+  doc/studies/review_osc_core. It reviewed the first osc_core schematic
+  (commit b821b14); the fixes since then are noted in the rows, with the
+  run on the present schematic.
 
 .. list-table::
    :header-rows: 1
@@ -70,13 +77,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R1
      - Matching for sigma(G) of 1.5 % needs about 256 um² per device, where one nfet mirror lags 0.73 rad at 44 kHz, seven times the loop's 0.1 rad. Three nodes sharing 0.1 rad get about 11 um² each, where pair sigma is 5.9 %. Two such mirrors in G spread a nominal 1.11 past both the start-up and the THD limit.
      - high
-     - Not built yet. Area, lag and current are to be budgeted per node together: matching area first, signal nodes run at multiples of I_O within the supply budget, the nominal F-cell ratio lowered to absorb the remaining lag, checked at both MiM corners.
-     - The case holds in doc/studies/mismatch_lag.rst (Part A and B). Open on signoff/pending as review:lag_matching_budget.
+     - Replaced by the revised loop. The absolute lag is absorbed by G_F, and what is budgeted is the spread of the effective G (+-0.04). The signal devices were kept small for lag, which leaves the matching open.
+     - In-loop lags of osc_core at tt, 20 nA: 0.097, 0.102 and 0.060 rad (``python3 -m analysis.osc_core --lags``). sigma(G_eff) 22.7 % over 30 seeds (``--monte-carlo``). Open as review:g_eff_spread and in the mismatch rows.
    * - R2
      - Mismatch between bias-subtraction and signal copies offsets the operating point x0 on F. At x0 = 0.07 and peak x = 0.39, F itself has 5.0 % THD (second term 0.0276, third 0.0264). Two 8/2 pairs give sigma(x0) of 6.9 to 7.7 %, so about a third of samples exceed that offset.
      - high
-     - Not built yet. x0 is to enter the equation (6) analysis with a joint limit on G and x0, about 2.5 % for sigma(x0), and the subtraction copies get matching area to suit.
-     - The second Fourier term holds in doc/studies/mismatch_lag.rst (Part C); the second harmonic alone does not reach 5 %, the sum of second and third does. In closed loop the joint limit is G + 2.1 x0 <= 1.255 and sigma(x0) under 0.029 at G = 1.10 (doc/analysis/eq6.rst, ``--table offset-limit``, ``--table sigma``). The built F cell misses it (R11). Open as review:offset_x0.
+     - F's input is referenced to a low-pass of x, so the dc of x no longer reaches F. The copy and low-pass mismatch remain.
+     - sigma(x0) 0.21 with the low-pass in place, against 0.02 (``python3 -m analysis.osc_core --monte-carlo``). Open as review:offset_x0.
    * - R3
      - The Verilog-A model is compiled but nothing compares it with the transistor level. A model with the bipolar form of equation (8) (no n, k = 1) gives 61 kHz at 20 nA where the block runs near 44 kHz, and every row still passes.
      - high
@@ -85,13 +92,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R4
      - The two companding integrators alone lag 0.385 rad at f_osc at tt (0.146 rad lossy, 0.239 rad lossless) and 0.47 rad at ss with the well capacitance, against 0.1 rad for the whole loop. In a closed-loop bench with an ideal F at G = 1.10, THD of x is 6.9 % and of y 7.5 % at tt, and above 5 % at every corner run. G = 0.85 still oscillates, so a gain fault near 1 would pass.
      - high
-     - Not fixed yet. The loop nodes (first the lossless cell's odrain, which carries seven XQ gates) need less capacitance, and the F-cell ratio is to be lowered to absorb what lag remains. This conflicts with R5, so lag, matching area and current are to be budgeted together (R1).
-     - doc/analysis/eq8.rst (``python3 -m analysis.eq8 --table step``) and the review's closed-loop bench. Open as review:integrator_lag.
+     - Replaced: osc_core's nfet integrators lag 0.097 and 0.102 rad in the loop at tt, 20 nA, against 0.385 rad for the first cells.
+     - ``python3 -m analysis.osc_core --lags``. The first cells stay in cells/integrator.spice and are not used by osc_core.
    * - R5
      - Mismatch of the pfet translinear loops (12 mV um, tt_mm, 30 seeds, 20 nA): the lossless cell's reference, which sets the mean of x, has sigma 0.173 of I_O against the 0.029 that equation (6) allows at G = 1.10, and the lossy cell's gain 0.099, about 6 % on G against 1.5 %. In closed loop at G = 0.90, 8 of 12 seeds die out and 3 settle at 7.9 to 9.8 % THD.
      - high
-     - Not fixed yet. Area cannot close it (about 40 times the gate area, which makes R4 worse). The offset must cancel by design, for example by referencing the F input to a low-passed copy of the same current rather than to I_O.
-     - Review runs at DC over 30 seeds and in closed loop over 12. Open as review:integrator_mismatch.
+     - Replaced by nfet up-down loops (A_VT 8.2 against 12 mV um), with the offsets kept away from F by the low-pass.
+     - sigma(b1) 0.41 and sigma(b2) 0.23 at the dc point over 30 seeds, against about 0.07 for headroom (``python3 -m analysis.osc_core --monte-carlo``). Open as review:integrator_mismatch.
    * - R6
      - The cascode bias lines ncasc and pbias bias each other and hold a zero-current state. At ss and sf, -40 C, 200 nA, the loop does not start within 300 us after a supply ramp, and at ss, 20 nA it needs about 130 periods.
      - high
@@ -100,13 +107,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R7
      - In the closed-loop bench at 20 nA the loop runs at 29.24 kHz at ff and 29.34 kHz at fs with the well capacitance and the drawn c_int with its wiring, against 33.6 kHz from equation (8), which fails freq_20n. At tt it runs 9 % below equation (8).
      - high
-     - Not fixed yet. k is to be centred on the closed-loop ff minimum and ss maximum (about 3/2 by scaling, not simulated), once R4 has moved the lag.
-     - Review runs. Open as review:frequency_centre.
+     - Fixed on the schematic: k = 2 (I_D = 5/2 I_O on 20 fingers, PA and PB on 8) puts f at 45.7 kHz at tt and 33.3 to 67.4 kHz over the five corners. It is set again from the extracted netlist (DR3).
+     - ``signoff run signoff/osc.toml`` (freq_20n/schematic at five corners).
    * - R8
      - Equation (8) counts only the n-well of XD. Eight more source-tied wells sit on signal nodes at about 11.2 fF each, which add 0.034 rad of lag and take 2.5 % off f.
      - medium
-     - Not fixed yet. The cascode wells can go to VDD, which leaves source-tied wells only on XB, XD and XB2.
-     - Review ac runs. Open as review:integrator_wells.
+     - Fixed: osc_core has no source-tied wells. Every nfet bulk is VSS and every pfet well is VDD.
+     - cells/osc_core.spice, read line by line.
    * - R9
      - The equation (8) tables sized the MiM at 15.81 um, to which the kit model adds 0.15 um, so C was 1.9 % high against the drawn c_int.
      - low
@@ -120,13 +127,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R11
      - The F cell at transistor level (60 tt_mm seeds, 20 nA) has sigma(x0) = 0.043 of I_O, worst -0.10, against 0.029 for 30 of 30 samples under 5 % THD at G = 1.10. R2 holds for the built cell. Most of it comes from bias devices (pfet feed mirror, reference and feed copies, tail A), which carry no signal lag.
      - high
-     - Not fixed yet. Tripling the area of those bias devices gives about 0.035 by a linear model, so the offset must also cancel by design, together with the integrators' R5.
-     - doc/analysis/f_cell.rst (``python3 -m analysis.f_cell --monte-carlo``). Open as review:offset_x0.
+     - Replaced by the F cell of osc_core (f_lp), referenced to the low-pass.
+     - sigma(x0) 0.21 (``python3 -m analysis.osc_core --monte-carlo``). Open as review:offset_x0.
    * - R12
      - The F cell lags 0.160 rad at 44 kHz and 20 nA. Lag on the F path lowers f by about G times the lag, about 14 % here, at every I_O.
      - high
-     - Not fixed yet. The lag enters the choice of k together with R4 and R7.
-     - doc/analysis/f_cell.rst (``python3 -m analysis.f_cell --lag``), doc/analysis/eq6.rst (``--table placement``). Open as review:f_cell_lag.
+     - Fixed: f_lp lags 0.060 rad in the loop at tt, 20 nA, after the tails were cut to 8 fingers and its output moved onto a1.
+     - ``python3 -m analysis.osc_core --lags``.
    * - R13
      - The F cell draws 8.75 I_O with IREF and its two outputs, against 4 in the current budget. With the integrators' 19.5 I_O the core stands near 28 of the 50 I_O that the supply row allows, before the input diode and the output copies.
      - medium
@@ -135,5 +142,75 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R14
      - At 200 nA and -40 C the F cell needs about 3.2 V. At 3.0 V the feed cascode runs out of margin and x0 moves by 0.017.
      - medium
-     - Not fixed yet. The supply row is held at vdd - 0.3 V at every corner, so the feed cascode needs a lower bias at the ss and sf corners.
-     - doc/analysis/f_cell.rst. Open as review:f_cell_headroom.
+     - Replaced by f_lp, whose tails sit near 0.16 to 0.42 V. osc_core settles at ss -40 C at 3.0, 3.3 and 3.6 V and 20 nA (67.21, 67.28 and 67.29 kHz).
+     - ``doc/studies/review_osc_core/run_bench.sh ss_m40_20n_3.0 ss -40 3.0 20n low`` (and 3.3, 3.6). 200 nA at 3.0 V is left to the supply bench of the next issue.
+   * - RL1
+     - The low-pass's dc gain error reaches F at full size, so sigma(x0) of 0.035 from the low-pass alone sends the worst of 30 samples past 5 % THD.
+     - high
+     - The x0 budget of 0.02 covers the copy mismatch, the low-pass gain error and F's input together.
+     - Measured: sigma(x0) 0.21 over 30 seeds (``python3 -m analysis.osc_core --monte-carlo``), so thd_20n_mc fails. Open as review:offset_x0.
+   * - RL2
+     - At the real k the loop's branches add to more than the plan's 38 I_O.
+     - low
+     - Recounted branch by branch.
+     - 41.9 I_O (0.839 uA) at the dc point, 43.0 I_O (0.859 uA) in oscillation at tt, 20 nA, against 50 (``python3 -m analysis.osc_core --branches``).
+   * - RL3
+     - Halving a capacitor raises f by about 1.26, not 1.41, so the fault is caught only at the cold corners.
+     - medium
+     - Plant the fault on the capacitor whose halving raises f most and state the frequency at ss_cold.
+     - Not built yet: the capacitor fault belongs to the next issue (fault:half_capacitor).
+   * - RL4
+     - A sample at G_eff - 2.5 sigma needs many more cycles than the bench runs.
+     - medium
+     - Cycle count set from G_eff - 2.5 sigma(G) plus the FFT window.
+     - Measured sigma(G_eff) is 22.7 %, so G_eff - 2.5 sigma = 0.58 does not oscillate at any cycle count. The bench keeps 80 cycles (``cycles`` is printed). Open as review:cycle_count.
+   * - RL5
+     - The headroom figures of a two-high pfet stack and a stacked nfet gate cannot both hold in 3.0 V.
+     - low
+     - Such gates are driven from nfet diode stacks.
+     - osc_core at ss -40 C and 3.0 V settles at 20 nA (row R14). The supply bench at ss_cold and sf_cold is the next issue's.
+   * - V1
+     - ff_hot at 20 nA and 2 nA rings down: f = 0, settle and THD 100 %.
+     - high
+     - Fixed at 20 nA: every signal into a1 and D on 20 fingers. ff_hot 20 nA now runs at 33.3 kHz, 1.12 % THD. ff_hot and fs_hot at 2 nA still do not start.
+     - ``signoff run signoff/osc.toml`` (settle/schematic). Open as osc:spec:settle/schematic.
+   * - V2
+     - ss_cold and sf_cold at 20 nA run in a clipped cycle, 34 % THD.
+     - high
+     - Fixed: THD 3.02 % (ss_cold) and 3.91 % (sf_cold).
+     - ``signoff run signoff/osc.toml`` (thd_20n/schematic).
+   * - V3
+     - D at I_O/4 a finger against I_O/2 for a state finger puts the shared source at 0 V at x = -0.5, where the integrator loses its law.
+     - high
+     - Fixed: D on 20 fingers (I_O/8 a finger), so the source stays above VSS down to x = -0.75. At ss -40 C, 20 nA it stays at 11 mV or more.
+     - ``PROBE="xdut.x1 xdut.x2 xdut.xi1.s xdut.xi2.s xdut.xi1.dd xdut.xi2.dd" doc/studies/review_osc_core/run_bench.sh ss_probe ss -40 3.3 20n low``, then ``python3 doc/studies/review_osc_core/probe_summary.py /tmp/review_osc_core/ss_probe``.
+   * - V4
+     - Under mismatch 18 of 30 samples miss freq_20n_mc and 29 of 30 miss thd_20n_mc; sigma(G_eff) about 27 % by hand.
+     - high
+     - Not fixed. Moving every signal into a1 removed the charge mirror and PA/PB from G, and sigma(G_eff) is now 22.7 % measured, with 20 of 30 samples starting.
+     - ``python3 -m analysis.osc_core --monte-carlo`` and ``python3 doc/studies/review_osc_core/g_spread.py``. Open in the three mismatch rows and review:g_eff_spread.
+   * - V5
+     - Supply pushing at ss_cold of -12 % (clipped cycle).
+     - medium
+     - Fixed with V2: +0.11 % from 3.0 to 3.6 V at ss -40 C, 20 nA.
+     - ``doc/studies/review_osc_core/run_bench.sh ss_m40_20n_3.0 ss -40 3.0 20n low`` (and 3.3, 3.6). The supply bench is the next issue's.
+   * - V6
+     - Tuning slope 0.79 from 63.2 to 200 nA at tt.
+     - medium
+     - Fixed with V3: 143.16 kHz at 63.2 nA and 459.51 kHz at 200 nA, slope 1.01.
+     - ``doc/studies/review_osc_core/run_bench.sh tt_27_63n tt 27 3.3 63.2456n``. The tune bench is the next issue's.
+   * - V7
+     - The hold rule (last of 10 swings at least 0.95 of the first) passes a ring-down at G_eff = 0.9997 in a long run.
+     - medium
+     - Not fixed. The rule follows the plan's DR4.
+     - Listed miss: tests/test_osc_post.py::test_slow_ring_down_is_dead (xfail). Open as review:ring_down_rule.
+   * - V8
+     - Four mismatch samples draw 1.003 to 1.156 uA.
+     - low
+     - No fix. The locked specification has no mismatch row for supply current, and the corners draw 0.84 to 0.87 uA.
+     - ``signoff run signoff/osc.toml`` (idd of the samples in build/signoff/osc/spec/osc).
+   * - V9
+     - Two comments in the schematic disagreed with the circuit.
+     - low
+     - Fixed: the first integrator's equation now carries G and the constant 1 - G, and the clamp's level is given at tt.
+     - cells/osc_core.spice, read line by line.

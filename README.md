@@ -72,6 +72,20 @@ Extraction gives R and C only, and the substrate stays connected through the res
 
 It fails on a missing or unreadable layout, a cell without devices or without a ring, and any gap down to one 5 nm grid step. `make ring` runs it on every ringed cell, and signoff's fault ring_segment_deleted runs it on a copy with one segment removed.
 
+## The oscillator core
+
+cells/osc_core.spice is the block's schematic, `.subckt osc_core VDD VSS IO OUTI OUTQ`:
+
+| pin | kind | description |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | also the substrate |
+| IO | current input | control current I_O, 1 to 200 nA, into the pin |
+| OUTI | current output | in-phase output, I(x)/2 into the pin |
+| OUTQ | current output | quadrature output, I(y)/2 into the pin |
+
+benches/osc.sp powers the block up from a supply and control ramp and runs 80 cycles of the nominal frequency. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ) and idd_ua, and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. Until the layout exists, signoff judges the rows on the schematic. The transistor-level studies run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`, and their results are in doc/analysis.rst.
+
 ## Build and test
 
 On a fresh machine of the project's kind:
