@@ -100,6 +100,18 @@ measured lags  1.0158  0.981       2.57             0.956            2.33
 With the measured lags the model lands within 2.6 % on f/f0 and 0.24 points
 on THD.
 
+Start-up and bias. Every bias current is a copy of I_O through the pfet
+reference pb, so the bias has no zero-current state (R6). Every pfet output
+that sets a bias or a signal is cascoded (DR6), and the diode sides of the
+pfet mirrors are not, so a cascode bias still settling after power-up turns
+the sources off instead of collapsing pb. The osc bench powers the block up
+from a supply and control ramp with no initial conditions, and at ss -40 C
+and 200 nA it settles to 0.21 % (``signoff run signoff/osc.toml``,
+settle/schematic at ss_cold). The state clamps stop a lossless state driven
+to zero current from winding its capacitor down, which otherwise locked the
+loop into a clipped relaxation cycle after power-up in our runs of the first
+schematic.
+
 Frequency. The schematic runs at 45.7 kHz at tt and 20 nA, and from
 33.3 kHz (ff_hot) to 67.4 kHz (ss_cold) over the five corners
 (``signoff run signoff/osc.toml``, spec/table.md). The window's geometric

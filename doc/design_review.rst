@@ -185,7 +185,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Fixed: D on 20 fingers (I_O/8 a finger), so the source stays above VSS down to x = -0.75. At ss -40 C, 20 nA it stays at 11 mV or more.
      - ``PROBE="xdut.x1 xdut.x2 xdut.xi1.s xdut.xi2.s xdut.xi1.dd xdut.xi2.dd" doc/studies/review_osc_core/run_bench.sh ss_probe ss -40 3.3 20n low``, then ``python3 doc/studies/review_osc_core/probe_summary.py /tmp/review_osc_core/ss_probe``.
    * - V4
-     - Under mismatch 18 of 30 samples miss freq_20n_mc and 29 of 30 miss thd_20n_mc; sigma(G_eff) about 27 % by hand.
+     - Under mismatch 18 of 30 samples miss freq_20n_mc and 29 of 30 miss thd_20n_mc; sigma(G_eff) about 27 % from the review's weak-inversion estimate (g_spread.py).
      - high
      - Not fixed. Moving every signal into a1 removed the charge mirror and PA/PB from G, and sigma(G_eff) is now 22.7 % measured, with 20 of 30 samples starting.
      - ``python3 -m analysis.osc_core --monte-carlo`` and ``python3 doc/studies/review_osc_core/g_spread.py``. Open in the three mismatch rows and review:g_eff_spread.
