@@ -158,21 +158,7 @@ def operating_deck(text, corner, io, probes, seed=None):
 
 def read_prints(log, names):
     """Values of 'print' lines, by their printed name; every name exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
-        if match and match.group(1).lower() in names:
-            key = match.group(1).lower()
-            if key in found:
-                raise ValueError(f"{key} printed twice")
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise ValueError(f"{key} is not finite")
-            found[key] = value
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise ValueError(f"not printed: {', '.join(missing)}")
-    return found
+    return spice.read_measures(log, names, name=r"[^\s=]+")
 
 
 # RUNS

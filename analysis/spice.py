@@ -102,12 +102,13 @@ def pick(columns, name, path="output"):
     raise KeyError(f"{path}: no vector {name}")
 
 
-def read_measures(log, names):
+def read_measures(log, names, name=r"\w+"):
     """Values printed as 'name = value' by meas or print; every name must appear
-    exactly once with a finite number."""
+    exactly once with a finite number. name is the pattern of a printed name,
+    wider than a word for vectors such as @m.x1.m0[id] or -i(vsup)."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        match = re.match(rf"^\s*({name})\s*=\s*(\S+)", line)
         if match and match.group(1).lower() in names:
             key = match.group(1).lower()
             if key in found:

@@ -127,10 +127,10 @@ so none is met. The one- and two-finger signal devices (input diodes,
 charge mirror, state copies) dominate, as the review estimated (V4).
 
 Supply current at tt, 20 nA, by branch at the dc point (``--branches``): F
-cell 10.1, first integrator 8.2, second integrator 7.1, a1 source 5.4, b2
+cell 10.0, first integrator 8.2, second integrator 6.9, a1 source 5.4, b2
 source 2.0, b1 source 1.5, the pfet reference, cascode bias, a2 source and
 nc2 stack 1.0 each, low-pass 0.7, clamps 0.5 each, outputs 1.1 and I_O
-itself 1.0, in all 41.9 I_O (0.839 uA), which the supply source confirms to
+itself 1.0, in all 41.8 I_O (0.835 uA), which the supply source confirms to
 0.01 %. In oscillation the bench reads 0.859 uA (43.0 I_O).
 
 First cells: equation (8) with n

@@ -153,7 +153,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - At the real k the loop's branches add to more than the plan's 38 I_O.
      - low
      - Recounted branch by branch.
-     - 41.9 I_O (0.839 uA) at the dc point, 43.0 I_O (0.859 uA) in oscillation at tt, 20 nA, against 50 (``python3 -m analysis.osc_core --branches``).
+     - 41.8 I_O (0.835 uA) at the dc point (``python3 -m analysis.osc_core --branches``) and 43.0 I_O (0.859 uA) in oscillation (``signoff run signoff/osc.toml``, idd_20n at tt), at tt, 20 nA, against 50.
    * - RL3
      - Halving a capacitor raises f by about 1.26, not 1.41, so the fault is caught only at the cold corners.
      - medium
