@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import pathlib
 import sys
 
@@ -15,16 +14,31 @@ from benches import wave  # noqa: E402
 DEAD = [("f_khz", 0.0), ("settle_pct", 100.0), ("thd_pct", 100.0), ("thd_pct", 100.0)]
 
 
-def figures(record):
-    time, idd = record["time"], record["idd"]
+def cycles(record):
+    """I_O, and the rising crossings and cycle swings of each output."""
     io = float(record["io"][-1])
     if not io > 0:
         raise ValueError(f"I_O of {io:g} A is not positive")
-    outputs = {name: wave.cycles(time, record[name], io) for name in ("outi", "outq")}
+    return io, {name: wave.cycles(record["time"], record[name], io) for name in ("outi", "outq")}
+
+
+def alive(io, outputs):
+    return all(wave.oscillating(swings, io) for _, swings in outputs.values())
+
+
+def frequency(record):
+    """Frequency in Hz from OUTI's crossings, or 0 where the block does not oscillate."""
+    io, outputs = cycles(record)
+    return wave.frequency(outputs["outi"][0]) if alive(io, outputs) else 0.0
+
+
+def figures(record):
+    time, idd = record["time"], record["idd"]
+    io, outputs = cycles(record)
     crossings = outputs["outi"][0]
     result = [("cycles", max(crossings.size - 1, 0))]
 
-    if all(wave.oscillating(swings, io) for _, swings in outputs.values()):
+    if alive(io, outputs):
         spectra = [wave.coherent_thd(time, record[name], outputs[name][0]) for name in outputs]
         start, stop = spectra[0][1:]
         result += [
@@ -50,23 +64,7 @@ def figures(record):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = pathlib.Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "osc.txt"
-    else:
-        print("error: give the record as an argument or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-
-    try:
-        lines = figures(wave.read_record(path))
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in lines:
-        print(f"{name} = {value}" if name == "cycles" else f"{name} = {value:.6g}")
-    return 0
+    return wave.run(argv, ["osc.txt"], lambda records: figures(records[0]))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
 import math
+import os
+import pathlib
+import sys
 
 import numpy as np
 
@@ -135,3 +138,30 @@ def coherent_thd(time, signal, crossings, periods=PERIODS, grid=GRID, harmonics=
         raise ValueError("no fundamental in the FFT window")
     distortion = magnitude[count * np.arange(2, harmonics + 1)]
     return math.sqrt(np.sum(distortion ** 2)) / fundamental, start, stop
+
+
+# COMMAND LINE
+def run(argv, names, compute, columns=COLUMNS):
+    """Reads the records given as arguments, or else the files `names` in
+    $SIGNOFF_DIR, and prints the figures that `compute` makes of them."""
+    if argv:
+        paths = [pathlib.Path(argument) for argument in argv]
+    elif os.environ.get("SIGNOFF_DIR"):
+        paths = [pathlib.Path(os.environ["SIGNOFF_DIR"]) / name for name in names]
+    else:
+        print("error: give the records as arguments or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+
+    try:
+        if len(paths) != len(names):
+            raise ValueError(f"{len(paths)} records given, {len(names)} expected")
+        lines = compute([read_record(path, columns) for path in paths])
+        if not all(math.isfinite(value) for _, value in lines):
+            raise ValueError("a figure is not finite")
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in lines:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0

@@ -1,0 +1,35 @@
+* tune bench: osc_core frequency at five control currents half a decade apart
+.param io=2n
+.param cycles=80
+.param fest={2.2e12*io}
+.param ramp={2/fest}
+
+VSUP vdd 0 PWL(0 0 {ramp} {vdd})
+IIO vdd iom PWL(0 0 {ramp} {io})
+VIO iom io 0
+VOI vdd outi 0
+VOQ vdd outq 0
+XDUT vdd 0 io outi outq osc_core
+
+.tran {0.01/fest} {cycles/fest} 0 {0.01/fest}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let point = 0
+foreach current 2n 6.32n 20n 63.2n 200n
+  alterparam io=$current
+  reset
+  run
+  let outi = i(voi)
+  let outq = i(voq)
+  let idd = -i(vsup)
+  let io = i(vio)
+  let point = point + 1
+  set record = tune_{$&point}.txt
+  wrdata $record outi outq idd io
+  destroy all
+end
+.endc
+.end
