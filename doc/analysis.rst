@@ -118,6 +118,29 @@ Frequency. The schematic runs at 45.7 kHz at tt and 20 nA, and from
 centre would need f 3 % lower, and I_D steps of I_O/2 move f by 10 %, so k
 stays at 2 until it is set again on the extracted netlist (DR3).
 
+Tuning. The tune bench gives segment slopes from 0.992 to 1.015 at tt,
+ss_cold and sf_cold. At ff_hot and fs_hot the loop does not start at 2 and
+6.32 nA, and the segments above 20 nA give 0.995 to 1.013
+(``signoff sim signoff/osc.toml tune --schematic``). Equation (8) with n of
+one 4/1 nfet finger at the state current I_O/2 predicts the tt slopes
+within 0.02 (``python3 -m analysis.tune_slope``):
+
+===========  ==============  ============  ======
+I_O (nA)     n               equation (8)  bench
+===========  ==============  ============  ======
+2 to 6.32    2.238 to 2.234  1.0014        0.9955
+6.32 to 20   2.234 to 2.224  1.0042        0.9936
+20 to 63.2   2.224 to 2.195  1.0114        0.9922
+63.2 to 200  2.195 to 2.137  1.0231        1.0120
+===========  ==============  ============  ======
+
+The bench lies below equation (8) on every segment, by 0.006 to 0.019. We
+have not measured which part of the loop takes that difference.
+
+Supply. From 3.0 to 3.6 V at 20 nA the supply bench moves f by at most
++0.17 % (ff_hot) at the five corners, and by +0.14 % at ss_cold
+(``signoff sim signoff/osc.toml supply --schematic``).
+
 Mismatch at tt, 20 nA, seeds 1 to 30 (``--monte-carlo``): sigma(b1) 0.41,
 sigma(b2) 0.23, sigma(x0) 0.21 with the low-pass in place, sigma(G_eff)
 22.7 % about a mean of 1.150, 20 of 30 samples start, and the worst THD is

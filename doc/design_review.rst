@@ -53,7 +53,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - A ring decaying at G = 0.98 still has zero crossings and 1.5 % THD over its last 10 cycles, so the G fault passes thd_20n. At f = 0 a slope or a supply change is not finite.
      - high
      - Oscillation only when each of the last 10 cycles has at least 5 % of I_O peak to peak and the last is at least 0.95 of the first; otherwise f_khz = 0, settle_pct = 100, thd_pct = 100, slope = 0, df_pct = 100. The G fault is sized to an effective G of at most 0.8.
-     - Not built yet (post-script tests on synthetic rings, the two G faults).
+     - tests/test_osc_post.py, tests/test_tune_post.py and tests/test_supply_post.py on synthetic rings (a dead point gives slope 0 on both of its segments, a dead supply run gives df_pct = 100). The G fault (tests/faults/g_below_one.patch, XTO at 20 of 32 fingers against a start threshold of 26.5 or more) is caught by thd_20n at every corner (100 %) in ``signoff run signoff/osc.toml``. Its settle entry cannot catch while settle fails without it at 2 nA ff_hot and fs_hot, and is listed as osc:faults:g_below_one_settle.
    * - DR5
      - signoff judges an analog cell's port order only when the cell gives ports, so a swap on the .subckt line passes. Netgen merges parallel W before its 1 % test, so one finger of four moved by 1.25 % passes.
      - high
@@ -63,12 +63,12 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - An uncascoded 8/2 pfet_g5v0d10v5 source changes 8 % over a 0.6 V drain step at tt and 11.7 % at ss_cold, which fails supply_pushing.
      - high
      - Every pfet current output that sets a bias or a signal is cascoded.
-     - The integrators cascode every nfet sink but leave three pfet sources (XSRC, XCHG, XQ) uncascoded, because their drains sit one V_SG below VDD at every supply. Their tau moves 0.12 % and their gain 0.3 % from 3.0 to 3.6 V (doc/analysis/eq8.rst, ``--table supply``), and a closed-loop bench with an ideal F moved f by 0.35 % at tt (R4 to R10 review). The supply bench at ss_cold and sf_cold is not built yet.
+     - The integrators cascode every nfet sink but leave three pfet sources (XSRC, XCHG, XQ) uncascoded, because their drains sit one V_SG below VDD at every supply. Their tau moves 0.12 % and their gain 0.3 % from 3.0 to 3.6 V (doc/analysis/eq8.rst, ``--table supply``), and a closed-loop bench with an ideal F moved f by 0.35 % at tt (R4 to R10 review). In osc_core every pfet source has a cascode. The supply bench on its schematic moves f by +0.14 % at ss_cold, +0.10 % at sf_cold and +0.17 % at most at any of the five corners (``signoff sim signoff/osc.toml supply --schematic``).
    * - DR7
      - A 4/4 nfet gives a top-segment slope of 0.89 at ss_cold and a 16/4 pfet 0.90 at sf_cold, which fails tune_slope.
      - medium
      - Unit finger chosen from n(I) sweeps from 3 to 620 nA at five corners and three temperatures.
-     - doc/unit_finger.rst (``python3 doc/unit_finger_sweep.py --choose --dibl 0.5``: nfet 4/1 and pfet 8/1 x4, worst segment 0.962 and 0.966) and tests/test_unit_finger.py. The integrator's slope predicted from n(I) is 0.974 to 0.986 per corner (doc/analysis/eq8.rst, ``python3 -m analysis.eq8 --table freq``). The tune bench is not built yet.
+     - doc/unit_finger.rst (``python3 doc/unit_finger_sweep.py --choose --dibl 0.5``: nfet 4/1 and pfet 8/1 x4, worst segment 0.962 and 0.966) and tests/test_unit_finger.py. The integrator's slope predicted from n(I) is 0.974 to 0.986 per corner (doc/analysis/eq8.rst, ``python3 -m analysis.eq8 --table freq``). The tune bench on osc_core gives 0.992 to 1.015 on every segment at tt, ss_cold and sf_cold, and at ff_hot and fs_hot above 20 nA (``signoff sim signoff/osc.toml tune --schematic``). At tt it lies within 0.02 of equation (8) with n(I) (``python3 -m analysis.tune_slope``, tests/test_tune_slope.py).
    * - DR8
      - From a 1e-6 disturbance G = 1.05 needs 54 cycles to settle within 5 %, against 26 at G = 1.15. A cycle count set at the nominal G fails settle_20n_mc.
      - medium
@@ -143,7 +143,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - At 200 nA and -40 C the F cell needs about 3.2 V. At 3.0 V the feed cascode runs out of margin and x0 moves by 0.017.
      - medium
      - Replaced by f_lp, whose tails sit near 0.16 to 0.42 V. osc_core settles at ss -40 C at 3.0, 3.3 and 3.6 V and 20 nA (67.21, 67.28 and 67.29 kHz).
-     - ``doc/studies/review_osc_core/run_bench.sh ss_m40_20n_3.0 ss -40 3.0 20n low`` (and 3.3, 3.6). 200 nA at 3.0 V is left to the supply bench of the next issue.
+     - ``doc/studies/review_osc_core/run_bench.sh ss_m40_20n_3.0 ss -40 3.0 20n low`` (and 3.3, 3.6). The supply bench runs at 20 nA only. 200 nA at 3.0 V is in doc/studies/crossings.rst.
    * - RL1
      - The low-pass's dc gain error reaches F at full size, so sigma(x0) of 0.035 from the low-pass alone sends the worst of 30 samples past 5 % THD.
      - high
@@ -158,7 +158,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Halving a capacitor raises f by about 1.26, not 1.41, so the fault is caught only at the cold corners.
      - medium
      - Plant the fault on the capacitor whose halving raises f most and state the frequency at ss_cold.
-     - Not built yet: the capacitor fault belongs to the next issue (fault:half_capacitor).
+     - Halving C1 gives 57.4 kHz at tt, 83.1 at ss_cold, 78.9 at sf_cold, 42.4 at ff_hot and 44.1 at fs_hot. Halving C2 gives 64.2 at tt but only 58.8 at ss_cold and 53.3 at sf_cold, with 40 to 65 % THD, so it passes freq_20n everywhere. The fault is planted on C1 (tests/faults/half_capacitor.patch) and caught by freq_20n at ss_cold and sf_cold in ``signoff run signoff/osc.toml``. It moves to the layout with it.
    * - RL4
      - A sample at G_eff - 2.5 sigma needs many more cycles than the bench runs.
      - medium
@@ -168,7 +168,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - The headroom figures of a two-high pfet stack and a stacked nfet gate cannot both hold in 3.0 V.
      - low
      - Such gates are driven from nfet diode stacks.
-     - osc_core at ss -40 C and 3.0 V settles at 20 nA (row R14). The supply bench at ss_cold and sf_cold is the next issue's.
+     - The supply bench at 3.0 V settles at ss_cold (67.31 kHz) and sf_cold (63.61 kHz), 20 nA, and moves f by +0.14 % and +0.10 % up to 3.6 V (``signoff sim signoff/osc.toml supply --schematic``).
    * - V1
      - ff_hot at 20 nA and 2 nA rings down: f = 0, settle and THD 100 %.
      - high
@@ -193,12 +193,12 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Supply pushing at ss_cold of -12 % (clipped cycle).
      - medium
      - Fixed with V2: +0.11 % from 3.0 to 3.6 V at ss -40 C, 20 nA.
-     - ``doc/studies/review_osc_core/run_bench.sh ss_m40_20n_3.0 ss -40 3.0 20n low`` (and 3.3, 3.6). The supply bench is the next issue's.
+     - The supply bench at the five corners, worst +0.17 % at ff_hot (``signoff sim signoff/osc.toml supply --schematic``).
    * - V6
      - Tuning slope 0.79 from 63.2 to 200 nA at tt.
      - medium
      - Fixed with V3: 143.16 kHz at 63.2 nA and 459.51 kHz at 200 nA, slope 1.01.
-     - ``doc/studies/review_osc_core/run_bench.sh tt_27_63n tt 27 3.3 63.2456n``. The tune bench is the next issue's.
+     - The tune bench at tt: 1.012 from 63.2 to 200 nA (``signoff sim signoff/osc.toml tune --schematic``).
    * - V7
      - The hold rule (last of 10 swings at least 0.95 of the first) passes a ring-down at G_eff = 0.9997 in a long run.
      - medium
