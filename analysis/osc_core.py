@@ -121,29 +121,55 @@ def vector(path, model):
 
 
 # DECKS
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def corner_header(process, temperature, cap=None, supply=VDD, io=None, seed=None):
+    """Model, temperature and parameter lines of one process point. Without io
+    the deck is left to set its own control current."""
+    if process not in PROCESSES:
+        raise ValueError(f"unknown process {process!r}")
+    if not math.isfinite(temperature):
+        raise ValueError(f"temperature {temperature!r} is not finite")
+    if cap is not None and cap not in CAP_FILES:
+        raise ValueError(f"unknown MiM corner {cap!r}")
+    if not (supply > 0 and math.isfinite(supply)):
+        raise ValueError(f"supply {supply!r} is not positive")
+    if io is not None and not (io > 0 and math.isfinite(io)):
+        raise ValueError(f"control current {io!r} is not positive")
+    library = spice.model_library()
+    lines = [f".lib {library} {process}_mm" if seed is not None else f".lib {library} {process}"]
+    if cap:
+        lines.append(f".include {library.parent / 'continuous' / CAP_FILES[cap]}")
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".option temp={temperature:g}")
+    lines.append(f".param vdd={supply:g}" + (f" io={io:g}" if io is not None else ""))
+    return lines
+
+
 def header(corner, io, seed=None, supply=VDD):
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
     if not (io > 0 and math.isfinite(io)):
         raise ValueError(f"control current {io!r} is not positive")
     section, temperature, cap = CORNERS[corner]
-    library = spice.model_library()
-    lines = [f".lib {library} {section}_mm" if seed is not None else f".lib {library} {section}"]
-    if cap:
-        lines.append(f".include {library.parent / 'continuous' / CAP_FILES[cap]}")
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".option temp={temperature:g}", f".param vdd={supply:g} io={io:g}"]
-    return lines
+    return corner_header(section, temperature, cap, supply, io, seed)
+
+
+def deck(bench, title, lines, text, cycles=None):
+    """A bench with its title line replaced, the header lines and the cell put
+    in front, and optionally its cycle count changed."""
+    body = pathlib.Path(bench).read_text().splitlines()
+    if not body or not body[0].startswith("*"):
+        raise ValueError(f"{bench}: no title line")
+    if cycles is not None:
+        body = [f".param cycles={cycles}" if line.startswith(".param cycles=") else line for line in body]
+    return "\n".join([title] + list(lines) + [text] + body[1:]) + "\n"
 
 
 def bench_deck(text, corner, io, seed=None, cycles=None):
-    body = BENCH.read_text().splitlines()
-    if not body or not body[0].startswith("*"):
-        raise ValueError(f"{BENCH}: no title line")
-    if cycles is not None:
-        body = [f".param cycles={cycles}" if line.startswith(".param cycles=") else line for line in body]
-    return "\n".join([f"* osc study {corner} {io:g}"] + header(corner, io, seed) + [text] + body[1:]) + "\n"
+    return deck(BENCH, f"* osc study {corner} {io:g}", header(corner, io, seed), text, cycles)
 
 
 def operating_deck(text, corner, io, probes, seed=None):

@@ -14,11 +14,8 @@ AGREEMENT = 0.03                  # slope; a factor of 2 or a swapped sense is o
 
 
 def tune_deck(text, corner):
-    body = BENCH.read_text().splitlines()
-    if not body or not body[0].startswith("*"):
-        raise ValueError(f"{BENCH}: no title line")
-    body = [line for line in body[1:] if not line.startswith(".param io=")]
-    return "\n".join([f"* tune study {corner}"] + osc_core.header(corner, CURRENTS[0]) + [text] + body) + "\n"
+    section, temperature, cap = osc_core.CORNERS[corner]
+    return osc_core.deck(BENCH, f"* tune study {corner}", osc_core.corner_header(section, temperature, cap), text)
 
 
 def bench_slopes(text, corner):
