@@ -1,8 +1,14 @@
+import contextlib
+import io
 import math
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 SAMPLES = 193.7                   # a period, not whole, so peaks fall between samples
 SHARE = 0.35                      # amplitude in units of I_O
 IDD = 0.86e-6                     # A
@@ -42,3 +48,27 @@ def parse(text):
         assert math.isfinite(number)
         figures.setdefault(name, []).append(number)
     return figures
+
+
+def printed(main, paths):
+    """Figures that a post script's main prints for `paths`; a non-zero status fails."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        status = main([str(path) for path in paths])
+    assert status == 0, err.getvalue()
+    return parse(out.getvalue())
+
+
+def command(script, *arguments, folder=None):
+    """A post script run as signoff runs it, with SIGNOFF_DIR only where given."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60, check=False)
+
+
+def assert_fails(result, says="error:"):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("error:") and says in result.stderr

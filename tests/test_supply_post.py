@@ -1,14 +1,10 @@
-import contextlib
-import io
-import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
 from benches import supply_post
-from ring_records import parse, ring
+from ring_records import command as run_script
+from ring_records import assert_fails, parse, printed, ring
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "supply_post.py"
@@ -25,22 +21,14 @@ def records(folder, changes=(0.0, 0.0), dead=(), supplies=SUPPLIES):
 
 
 def post(paths):
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        status = supply_post.main([str(path) for path in paths])
-    assert status == 0, err.getvalue()
-    figures = parse(out.getvalue())
+    figures = printed(supply_post.main, paths)
     assert list(figures) == ["f_khz", "df_pct"]
     assert len(figures["f_khz"]) == 3 and len(figures["df_pct"]) == 2
     return figures
 
 
 def command(*arguments, folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60, check=False)
+    return run_script(SCRIPT, *arguments, folder=folder)
 
 
 # CHANGE AGAINST THE LOWEST SUPPLY
@@ -82,25 +70,21 @@ def test_dead_supply(tmp_path, point):
 # BROKEN INPUT
 def test_supplies_out_of_order_fail(tmp_path):
     result = command(*records(tmp_path, supplies=[3.0, 3.6, 3.3]))
-    assert result.returncode == 1 and result.stdout == ""
-    assert "do not increase" in result.stderr
+    assert_fails(result, "do not increase")
 
 
 def test_record_without_supply_fails(tmp_path):
     paths = records(tmp_path)
     ring(tmp_path, "supply_2.txt", F_LOW, IO)
     result = command(*paths)
-    assert result.returncode == 1 and result.stdout == ""
-    assert "no vector vdd" in result.stderr
+    assert_fails(result, "no vector vdd")
 
 
 def test_missing_record_fails(tmp_path):
     records(tmp_path)
     (tmp_path / "supply_3.txt").unlink()
     for result in (command(folder=tmp_path), command(*sorted(tmp_path.iterdir())), command()):
-        assert result.returncode == 1
-        assert result.stdout == ""
-        assert result.stderr.startswith("error:")
+        assert_fails(result)
 
 
 def test_garbled_record_fails(tmp_path):
@@ -108,8 +92,7 @@ def test_garbled_record_fails(tmp_path):
     text = paths[0].read_text()
     paths[0].write_text(text[: len(text) // 2] + "\n 3.1e-04  3.0e-08  x\n")
     result = command(folder=tmp_path)
-    assert result.returncode == 1 and result.stdout == ""
-    assert result.stderr.startswith("error:")
+    assert_fails(result)
 
 
 def test_reads_signoff_dir(tmp_path):

@@ -1,14 +1,10 @@
-import contextlib
-import io
-import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
 from benches import osc_post, tune_post, wave
-from ring_records import parse, ring
+from ring_records import command as run_script
+from ring_records import assert_fails, parse, printed, ring
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "tune_post.py"
@@ -32,22 +28,14 @@ def records(folder, slopes=(1.0, 1.0, 1.0, 1.0), dead=(), currents=CURRENTS):
 
 
 def post(paths):
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        status = tune_post.main([str(path) for path in paths])
-    assert status == 0, err.getvalue()
-    figures = parse(out.getvalue())
+    figures = printed(tune_post.main, paths)
     assert list(figures) == ["f_khz", "slope"]
     assert len(figures["f_khz"]) == 5 and len(figures["slope"]) == 4
     return figures
 
 
 def command(*arguments, folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60, check=False)
+    return run_script(SCRIPT, *arguments, folder=folder)
 
 
 # SLOPES
@@ -88,17 +76,14 @@ def test_dead_point_gives_zero_slope(tmp_path, point, zeros):
 def test_currents_out_of_order_fail(tmp_path):
     currents = [CURRENTS[0], CURRENTS[2], CURRENTS[1], *CURRENTS[3:]]
     result = command(*records(tmp_path, currents=currents))
-    assert result.returncode == 1 and result.stdout == ""
-    assert "do not increase" in result.stderr
+    assert_fails(result, "do not increase")
 
 
 def test_missing_record_fails(tmp_path):
     records(tmp_path)
     (tmp_path / "tune_4.txt").unlink()
     for result in (command(folder=tmp_path), command(*sorted(tmp_path.iterdir())), command()):
-        assert result.returncode == 1
-        assert result.stdout == ""
-        assert result.stderr.startswith("error:")
+        assert_fails(result)
 
 
 def test_garbled_record_fails(tmp_path):
@@ -107,8 +92,7 @@ def test_garbled_record_fails(tmp_path):
     lines[300] = " 1.0e-05  garbled"
     paths[1].write_text("\n".join(lines) + "\n")
     result = command(folder=tmp_path)
-    assert result.returncode == 1 and result.stdout == ""
-    assert result.stderr.startswith("error:")
+    assert_fails(result)
 
 
 def test_reads_signoff_dir(tmp_path):
