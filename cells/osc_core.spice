@@ -46,7 +46,7 @@ XMOC Z PCAS mo VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 * F CELL
 * A = I(X) and B = 2 I(Z) - I(X). Stages A and B each add n U_T ln(B/A) to the
 * gate of M5, so I(M5)/I(M6) = (B/A)^2 and OUT = G I_O (1 - F(u)) with
-* u = (A - B)/(A + B) and G = I(TO) / (2 I_O) = 33/32.
+* u = (A - B)/(A + B) and G = I(TO) / (2 I_O) = 34/32.
 .subckt f_lp VDD VSS X Z OUT PB PCAS NC
 * z reference, I(Z) into pz and nz
 XZC zcm Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
@@ -55,7 +55,7 @@ XPZ pzm pz VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 nf=8
 XPZC pz PCAS pzm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XPN pnm pz VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 nf=8
 XPNC nz PCAS pnm VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
-* NZC on vg puts NZ's drain at the tails' drain voltage
+* NZC and NTC sit in triode, so NZ and NT act as plain diodes
 XNZ nzm nz VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 XNZC nz vg nzm VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
@@ -78,11 +78,12 @@ XTB rb nz VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
 XMC4 VDD vgg w VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
 * output pair, M5 is the output and M6 returns to VDD
-XM5 o5 q2 t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
+* M5 drains OUT without a cascode. At ff 85 C and 2 nA, a1 sits only 0.33 V
+* above VSS, too little for a cascode over M5 and TO.
+XM5 OUT q2 t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XM6 o6 vg t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
-XC5 OUT nco o5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 XC6 VDD nco o6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
-XTO t nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=132 l=1 nf=33
+XTO t nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=136 l=1 nf=34
 
 * tail reference, I_O into NT
 XPT ptm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
@@ -91,13 +92,15 @@ XNT ntm nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 nf=16
 XNTC nt vg ntm VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
 * gate bias stacks, I_O/2 each
+* BG and BGR run dense so that vg keeps TA, TB and TO at 4 U_T or more
+* at ff 85 C and 2 nA. nco sets M6's drain near a1, where M5's drain sits.
 XBGG vgg vgg vg VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
-XBG vg vg vgr VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
-XBGR vgr vgr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8
+XBG vg vg vgr VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
+XBGR vgr vgr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XPG pgm PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XPGC vgg PCAS pgm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
-XBO nco nco nor VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
-XBOR nor nor VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
+XBO nco nco nor VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
+XBOR nor nor VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XPO pom PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XPOC nco PCAS pom VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 .ends f_lp

@@ -35,7 +35,7 @@ source-tied wells. The figures that decided it:
 figure                 pfet, source-tied wells (first cells)  nfet up-down loops (osc_core)
 =====================  ===================================  =================================
 A_VT of the kit        12 mV um                             8.2 mV um
-integrator lag         0.385 rad, two cells (R4)             0.097 and 0.102 rad in the loop
+integrator lag         0.385 rad, two cells (R4)             0.096 and 0.098 rad in the loop
                                                             (``--lags``)
 well capacitance       about 11 fF on each of eight          none, no source-tied wells
                        signal nodes (R8)
@@ -51,41 +51,42 @@ tau dI/dt = I(a) - I(b) with tau = n C U_T/(2 I_O). Every signal term of the
 first integrator (damping, y and F) enters through the same node a1, so the
 charge mirror's gain error moves f and not G.
 
-Start threshold and effective G (``--g-start``, the tail TO swept, G_F = 33/32):
+Start threshold and effective G (``--g-start``, the tail TO swept, G_F = 34/32):
 
 =======  ========  =========  =======  =====
 corner   I_O (nA)  threshold  G_start  G_eff
 =======  ========  =========  =======  =====
-tt       2         31.5       0.984    1.048
-tt       20        29.5       0.922    1.119
-tt       200       28.5       0.891    1.158
-ss_cold  2         30.5       0.953    1.082
-ss_cold  20        29.5       0.922    1.119
-ss_cold  200       28.5       0.891    1.158
-ff_hot   2         inf        inf      0.000
-ff_hot   20        31.5       0.984    1.048
-ff_hot   200       29.5       0.922    1.119
-sf_cold  2         29.5       0.922    1.119
-sf_cold  20        27.5       0.859    1.200
-sf_cold  200       26.5       0.828    1.245
-fs_hot   2         36.5       1.141    0.904
-fs_hot   20        31.5       0.984    1.048
-fs_hot   200       30.5       0.953    1.082
+tt       2         30.5       0.953    1.115
+tt       20        29.5       0.922    1.153
+tt       200       28.5       0.891    1.193
+ss_cold  2         30.5       0.953    1.115
+ss_cold  20        28.5       0.891    1.193
+ss_cold  200       28.5       0.891    1.193
+ff_hot   2         32.5       1.016    1.046
+ff_hot   20        29.5       0.922    1.153
+ff_hot   200       28.5       0.891    1.193
+sf_cold  2         28.5       0.891    1.193
+sf_cold  20        27.5       0.859    1.236
+sf_cold  200       26.5       0.828    1.283
+fs_hot   2         32.5       1.016    1.046
+fs_hot   20        30.5       0.953    1.115
+fs_hot   200       29.5       0.922    1.153
 =======  ========  =========  =======  =====
 
-ff_hot at 2 nA does not start at any tail count up to 52 fingers. The
-spread over the other points is -14.8 / +17.4 % about the geometric centre.
+Every point starts. The effective G runs from 1.046 (ff_hot and fs_hot at
+2 nA) to 1.283 (sf_cold at 200 nA), -9.7 / +10.7 % about the geometric
+centre.
 
-- At tt the effective G is 1.048 at 2 nA, 1.119 at 20 nA and 1.158 at
-  200 nA. The plan's budget is +-0.04 over current and corners. The spread
-  over the five corners and three currents is about +-15 %, so the budget
-  is not met (review:g_eff_spread in signoff/pending).
-- G_F = 33/32 was set for an effective G near 1.10 at tt and 20 nA while
-  tt at 2 nA still starts.
+- At tt the effective G is 1.115 at 2 nA, 1.153 at 20 nA and 1.193 at
+  200 nA. The plan's budget is +-0.04 over current and corners, so it is
+  not met (review:g_eff_spread in signoff/pending).
+- G_F = 34/32 gives the hot corners at 2 nA a margin of 4.6 %, which was
+  tt's margin at 2 nA with the first F cell. THD at 20 nA stays at most
+  3.91 % (sf_cold).
 
-In-loop lags at tt, 20 nA (``--lags``): integrator 1 0.097 rad, integrator 2
-0.102 rad, F cell 0.060 rad. The integrators' unity rates are 45.6 and
-50.2 kHz, so f0 = 47.8 kHz.
+In-loop lags at tt, 20 nA (``--lags``): integrator 1 0.096 rad, integrator 2
+0.098 rad, F cell 0.047 rad. The integrators' unity rates are 45.5 and
+50.1 kHz, so f0 = 47.8 kHz.
 
 Revised loop against the transistor loop at tt, 20 nA (``--compare 29.5``,
 analysis/loop.py in its circuit form):
@@ -93,11 +94,11 @@ analysis/loop.py in its circuit form):
 =============  ======  ==========  ===============  ===============  ====================
 model          G       f/f0 model  THD x model (%)  f/f0 transistor  THD x transistor (%)
 =============  ======  ==========  ===============  ===============  ====================
-no lag         1.1225  1.058       2.94             0.956            2.33
-measured lags  1.0158  0.981       2.57             0.956            2.33
+no lag         1.1565  1.056       3.62             0.967            2.82
+measured lags  1.0492  0.992       3.19             0.967            2.82
 =============  ======  ==========  ===============  ===============  ====================
 
-With the measured lags the model lands within 2.6 % on f/f0 and 0.24 points
+With the measured lags the model lands within 2.6 % on f/f0 and 0.37 points
 on THD.
 
 Start-up and bias. Every bias current is a copy of I_O through the pfet
@@ -112,49 +113,69 @@ to zero current from winding its capacitor down, which otherwise locked the
 loop into a clipped relaxation cycle after power-up in our runs of the first
 schematic.
 
-Frequency. The schematic runs at 45.7 kHz at tt and 20 nA, and from
-33.3 kHz (ff_hot) to 67.4 kHz (ss_cold) over the five corners
+F-cell tails at 85 C and low current. In the first osc_core the loop did
+not start at 2 nA at ff_hot and fs_hot, nor at 6.32 nA at most 85 C points.
+At ff 85 C one 4/1 nfet finger carries 28.5 pA at zero gate voltage (1.1 pA
+at tt), so at 2 nA every gate in the core sits low (x1 0.25 V, a1 0.33 V) and
+vg was 0.28 V. The tails TA, TB and TO then had 35, 49 and 27 mV across them,
+TO carried 1.51 I_O where 2.02 I_O was drawn, and the F cell's small-signal
+gain dI(OUT)/dI(x) fell to 0.70 against 1.84 at tt. Junction leakage, with
+estimated diffusion areas, adds 8.3 pA on x1 and x2 (3 % of a D finger's
+current) and moves no threshold. We therefore:
+
+- removed the cascode over M5, which drains OUT directly, because a1 leaves
+  no room for a cascode above M5 and TO at ff 85 C and 2 nA,
+- made the vg and nco stacks denser (BG 4 fingers, BGR 1, BO and BOR 1),
+  which lifts vg to 0.52 V and gives the tails 150 to 188 mV there,
+- raised TO from 33 to 34 fingers (G_F = 34/32), which gives the hot
+  corners at 2 nA the start margin that tt had before.
+
+The operating points, leakage estimates and variants tried are in
+doc/studies/hot_start (``sh doc/studies/hot_start/run_all.sh``).
+
+Frequency. The schematic runs at 46.2 kHz at tt and 20 nA, and from
+33.6 kHz (ff_hot) to 68.2 kHz (ss_cold) over the five corners
 (``signoff run signoff/osc.toml``, spec/table.md). The window's geometric
-centre would need f 3 % lower, and I_D steps of I_O/2 move f by 10 %, so k
+centre would need f 4 % lower, and I_D steps of I_O/2 move f by 10 %, so k
 stays at 2 until it is set again on the extracted netlist (DR3).
 
-Tuning. The tune bench gives segment slopes from 0.992 to 1.015 at tt,
-ss_cold and sf_cold. At ff_hot and fs_hot the loop does not start at 2 and
-6.32 nA, and the segments above 20 nA give 0.995 to 1.013
-(``signoff sim signoff/osc.toml tune --schematic``). Equation (8) with n of
+Tuning. The tune bench gives segment slopes from 0.993 to 1.016 at the
+five corners (``signoff run signoff/osc.toml``, tune_slope/schematic). Equation (8) with n of
 one 4/1 nfet finger at the state current I_O/2 predicts the tt slopes
 within 0.02 (``python3 -m analysis.tune_slope``):
 
 ===========  ==============  ============  ======
 I_O (nA)     n               equation (8)  bench
 ===========  ==============  ============  ======
-2 to 6.32    2.238 to 2.234  1.0014        0.9955
-6.32 to 20   2.234 to 2.224  1.0042        0.9936
-20 to 63.2   2.224 to 2.195  1.0114        0.9922
-63.2 to 200  2.195 to 2.137  1.0231        1.0120
+2 to 6.32    2.238 to 2.234  1.0014        0.9972
+6.32 to 20   2.234 to 2.224  1.0042        0.9944
+20 to 63.2   2.224 to 2.195  1.0114        0.9925
+63.2 to 200  2.195 to 2.137  1.0231        1.0127
 ===========  ==============  ============  ======
 
-The bench lies below equation (8) on every segment, by 0.006 to 0.019. We
+The bench lies below equation (8) on every segment, by 0.004 to 0.019. We
 have not measured which part of the loop takes that difference.
 
 Supply. From 3.0 to 3.6 V at 20 nA the supply bench moves f by at most
-+0.17 % (ff_hot) at the five corners, and by +0.14 % at ss_cold
++0.17 % (ff_hot) at the five corners, and by +0.12 % at ss_cold
 (``signoff sim signoff/osc.toml supply --schematic``).
 
-Mismatch at tt, 20 nA, seeds 1 to 30 (``--monte-carlo``): sigma(b1) 0.41,
-sigma(b2) 0.23, sigma(x0) 0.21 with the low-pass in place, sigma(G_eff)
-22.7 % about a mean of 1.150, 20 of 30 samples start, and the worst THD is
+Mismatch at tt, 20 nA, seeds 1 to 30 (``--monte-carlo``): sigma(b1) 0.38,
+sigma(b2) 0.22, sigma(x0) 0.21 with the low-pass in place, sigma(G_eff)
+20.7 % about a mean of 1.184 (28 samples with a threshold inside the
+search range), 19 of 30 samples start, and the worst THD is
 100 % on both outputs (dead samples). The offsets are read at the loop's dc
 point, x0 from the F output pair. The budgets are 0.07, 0.07, 0.02 and 2 %,
 so none is met. The one- and two-finger signal devices (input diodes,
 charge mirror, state copies) dominate, as the review estimated (V4).
 
 Supply current at tt, 20 nA, by branch at the dc point (``--branches``): F
-cell 10.0, first integrator 8.2, second integrator 6.9, a1 source 5.4, b2
+cell 10.1, first integrator 8.2, second integrator 7.2, a1 source 5.4, b2
 source 2.0, b1 source 1.5, the pfet reference, cascode bias, a2 source and
-nc2 stack 1.0 each, low-pass 0.7, clamps 0.5 each, outputs 1.1 and I_O
-itself 1.0, in all 41.8 I_O (0.835 uA), which the supply source confirms to
-0.01 %. In oscillation the bench reads 0.859 uA (43.0 I_O).
+nc2 stack 1.0 each, low-pass 0.7, clamps 0.5 each, outputs 1.0 and I_O
+itself 1.0, in all 42.0 I_O (0.841 uA), which the supply source confirms to
+0.01 %. In oscillation the bench reads 0.881 uA (44.0 I_O) at tt and
+0.887 uA at ss_cold.
 
 First cells: equation (8) with n
 --------------------------------
@@ -255,10 +276,10 @@ What the analysis says about the design
 - The first cells (cells/integrator.spice, cells/f_cell.spice) broke the
   lag and offset budgets (R4, R5, R11, R12). They stay in the repository
   for their analyses and are not used by osc_core.
-- osc_core meets freq_20n, thd_20n and idd_20n at all five corners on the
-  schematic, and settle at 2, 20 and 200 nA everywhere except 2 nA at
-  ff_hot and fs_hot.
-- The spread of the effective G over current and corners (about +-15 %)
-  and under mismatch (sigma 22.7 %) is far outside its budget. The
-  mismatch rows fail, and the hot corners at 2 nA do not start. These stand
+- osc_core meets every binding row at the five corners on the schematic:
+  freq_20n, tune_slope, settle at 2, 20 and 200 nA, thd_20n, idd_20n and
+  supply_pushing.
+- The spread of the effective G over current and corners (about +-10 %)
+  and under mismatch (sigma 20.7 %) is far outside its budget, and the
+  mismatch rows fail. These stand
   open in doc/design_review.rst and signoff/pending.

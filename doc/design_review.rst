@@ -53,7 +53,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - A ring decaying at G = 0.98 still has zero crossings and 1.5 % THD over its last 10 cycles, so the G fault passes thd_20n. At f = 0 a slope or a supply change is not finite.
      - high
      - Oscillation only when each of the last 10 cycles has at least 5 % of I_O peak to peak and the last is at least 0.95 of the first; otherwise f_khz = 0, settle_pct = 100, thd_pct = 100, slope = 0, df_pct = 100. The G fault is sized to an effective G of at most 0.8.
-     - tests/test_osc_post.py, tests/test_tune_post.py and tests/test_supply_post.py on synthetic rings (a dead point gives slope 0 on both of its segments, a dead supply run gives df_pct = 100). The G fault (tests/faults/g_below_one.patch, XTO at 20 of 32 fingers against a start threshold of 26.5 or more) is caught by thd_20n at every corner (100 %) in ``signoff run signoff/osc.toml``. Its settle entry cannot catch while settle fails without it at 2 nA ff_hot and fs_hot, and is listed as osc:faults:g_below_one_settle.
+     - tests/test_osc_post.py, tests/test_tune_post.py and tests/test_supply_post.py on synthetic rings (a dead point gives slope 0 on both of its segments, a dead supply run gives df_pct = 100). The G fault (tests/faults/g_below_one.patch, XTO at 20 of 32 fingers against a start threshold of 26.5 or more) is caught by thd_20n and by settle at every corner (100 %) in ``signoff run signoff/osc.toml``.
    * - DR5
      - signoff judges an analog cell's port order only when the cell gives ports, so a swap on the .subckt line passes. Netgen merges parallel W before its 1 % test, so one finger of four moved by 1.25 % passes.
      - high
@@ -68,7 +68,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - A 4/4 nfet gives a top-segment slope of 0.89 at ss_cold and a 16/4 pfet 0.90 at sf_cold, which fails tune_slope.
      - medium
      - Unit finger chosen from n(I) sweeps from 3 to 620 nA at five corners and three temperatures.
-     - doc/unit_finger.rst (``python3 doc/unit_finger_sweep.py --choose --dibl 0.5``: nfet 4/1 and pfet 8/1 x4, worst segment 0.962 and 0.966) and tests/test_unit_finger.py. The integrator's slope predicted from n(I) is 0.974 to 0.986 per corner (doc/analysis/eq8.rst, ``python3 -m analysis.eq8 --table freq``). The tune bench on osc_core gives 0.992 to 1.015 on every segment at tt, ss_cold and sf_cold, and at ff_hot and fs_hot above 20 nA (``signoff sim signoff/osc.toml tune --schematic``). At tt it lies within 0.02 of equation (8) with n(I) (``python3 -m analysis.tune_slope``, tests/test_tune_slope.py).
+     - doc/unit_finger.rst (``python3 doc/unit_finger_sweep.py --choose --dibl 0.5``: nfet 4/1 and pfet 8/1 x4, worst segment 0.962 and 0.966) and tests/test_unit_finger.py. The integrator's slope predicted from n(I) is 0.974 to 0.986 per corner (doc/analysis/eq8.rst, ``python3 -m analysis.eq8 --table freq``). The tune bench on osc_core gives 0.993 to 1.016 on every segment at the five corners (``signoff run signoff/osc.toml``, tune_slope/schematic). At tt it lies within 0.02 of equation (8) with n(I) (``python3 -m analysis.tune_slope``, tests/test_tune_slope.py).
    * - DR8
      - From a 1e-6 disturbance G = 1.05 needs 54 cycles to settle within 5 %, against 26 at G = 1.15. A cycle count set at the nominal G fails settle_20n_mc.
      - medium
@@ -78,7 +78,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Matching for sigma(G) of 1.5 % needs about 256 um² per device, where one nfet mirror lags 0.73 rad at 44 kHz, seven times the loop's 0.1 rad. Three nodes sharing 0.1 rad get about 11 um² each, where pair sigma is 5.9 %. Two such mirrors in G spread a nominal 1.11 past both the start-up and the THD limit.
      - high
      - Replaced by the revised loop. The absolute lag is absorbed by G_F, and what is budgeted is the spread of the effective G (+-0.04). The signal devices were kept small for lag, which leaves the matching open.
-     - In-loop lags of osc_core at tt, 20 nA: 0.097, 0.102 and 0.060 rad (``python3 -m analysis.osc_core --lags``). sigma(G_eff) 22.7 % over 30 seeds (``--monte-carlo``). Open as review:g_eff_spread and in the mismatch rows.
+     - In-loop lags of osc_core at tt, 20 nA: 0.096, 0.098 and 0.047 rad (``python3 -m analysis.osc_core --lags``). sigma(G_eff) 20.7 % over 30 seeds (``--monte-carlo``). Open as review:g_eff_spread and in the mismatch rows.
    * - R2
      - Mismatch between bias-subtraction and signal copies offsets the operating point x0 on F. At x0 = 0.07 and peak x = 0.39, F itself has 5.0 % THD (second term 0.0276, third 0.0264). Two 8/2 pairs give sigma(x0) of 6.9 to 7.7 %, so about a third of samples exceed that offset.
      - high
@@ -92,13 +92,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R4
      - The two companding integrators alone lag 0.385 rad at f_osc at tt (0.146 rad lossy, 0.239 rad lossless) and 0.47 rad at ss with the well capacitance, against 0.1 rad for the whole loop. In a closed-loop bench with an ideal F at G = 1.10, THD of x is 6.9 % and of y 7.5 % at tt, and above 5 % at every corner run. G = 0.85 still oscillates, so a gain fault near 1 would pass.
      - high
-     - Replaced: osc_core's nfet integrators lag 0.097 and 0.102 rad in the loop at tt, 20 nA, against 0.385 rad for the first cells.
+     - Replaced: osc_core's nfet integrators lag 0.096 and 0.098 rad in the loop at tt, 20 nA, against 0.385 rad for the first cells.
      - ``python3 -m analysis.osc_core --lags``. The first cells stay in cells/integrator.spice and are not used by osc_core.
    * - R5
      - Mismatch of the pfet translinear loops (12 mV um, tt_mm, 30 seeds, 20 nA): the lossless cell's reference, which sets the mean of x, has sigma 0.173 of I_O against the 0.029 that equation (6) allows at G = 1.10, and the lossy cell's gain 0.099, about 6 % on G against 1.5 %. In closed loop at G = 0.90, 8 of 12 seeds die out and 3 settle at 7.9 to 9.8 % THD.
      - high
      - Replaced by nfet up-down loops (A_VT 8.2 against 12 mV um), with the offsets kept away from F by the low-pass.
-     - sigma(b1) 0.41 and sigma(b2) 0.23 at the dc point over 30 seeds, against about 0.07 for headroom (``python3 -m analysis.osc_core --monte-carlo``). Open as review:integrator_mismatch.
+     - sigma(b1) 0.38 and sigma(b2) 0.22 at the dc point over 30 seeds, against about 0.07 for headroom (``python3 -m analysis.osc_core --monte-carlo``). Open as review:integrator_mismatch.
    * - R6
      - The cascode bias lines ncasc and pbias bias each other and hold a zero-current state. At ss and sf, -40 C, 200 nA, the loop does not start within 300 us after a supply ramp, and at ss, 20 nA it needs about 130 periods.
      - high
@@ -107,7 +107,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R7
      - In the closed-loop bench at 20 nA the loop runs at 29.24 kHz at ff and 29.34 kHz at fs with the well capacitance and the drawn c_int with its wiring, against 33.6 kHz from equation (8), which fails freq_20n. At tt it runs 9 % below equation (8).
      - high
-     - Fixed on the schematic: k = 2 (I_D = 5/2 I_O on 20 fingers, PA and PB on 8) puts f at 45.7 kHz at tt and 33.3 to 67.4 kHz over the five corners. It is set again from the extracted netlist (DR3).
+     - Fixed on the schematic: k = 2 (I_D = 5/2 I_O on 20 fingers, PA and PB on 8) puts f at 46.2 kHz at tt and 33.6 to 68.2 kHz over the five corners. It is set again from the extracted netlist (DR3).
      - ``signoff run signoff/osc.toml`` (freq_20n/schematic at five corners).
    * - R8
      - Equation (8) counts only the n-well of XD. Eight more source-tied wells sit on signal nodes at about 11.2 fF each, which add 0.034 rad of lag and take 2.5 % off f.
@@ -132,7 +132,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - R12
      - The F cell lags 0.160 rad at 44 kHz and 20 nA. Lag on the F path lowers f by about G times the lag, about 14 % here, at every I_O.
      - high
-     - Fixed: f_lp lags 0.060 rad in the loop at tt, 20 nA, after the tails were cut to 8 fingers and its output moved onto a1.
+     - Fixed: f_lp lags 0.047 rad in the loop at tt, 20 nA, after the tails were cut to 8 fingers and its output moved onto a1.
      - ``python3 -m analysis.osc_core --lags``.
    * - R13
      - The F cell draws 8.75 I_O with IREF and its two outputs, against 4 in the current budget. With the integrators' 19.5 I_O the core stands near 28 of the 50 I_O that the supply row allows, before the input diode and the output copies.
@@ -153,17 +153,17 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - At the real k the loop's branches add to more than the plan's 38 I_O.
      - low
      - Recounted branch by branch.
-     - 41.8 I_O (0.835 uA) at the dc point (``python3 -m analysis.osc_core --branches``) and 43.0 I_O (0.859 uA) in oscillation (``signoff run signoff/osc.toml``, idd_20n at tt), at tt, 20 nA, against 50.
+     - 42.0 I_O (0.841 uA) at the dc point (``python3 -m analysis.osc_core --branches``) and 44.0 I_O (0.881 uA) in oscillation (``signoff run signoff/osc.toml``, idd_20n at tt), at tt, 20 nA, against 50.
    * - RL3
      - Halving a capacitor raises f by about 1.26, not 1.41, so the fault is caught only at the cold corners.
      - medium
      - Plant the fault on the capacitor whose halving raises f most and state the frequency at ss_cold.
-     - Halving C1 gives 57.4 kHz at tt, 83.1 at ss_cold, 78.9 at sf_cold, 42.4 at ff_hot and 44.1 at fs_hot. Halving C2 gives 64.2 at tt but only 58.8 at ss_cold and 53.3 at sf_cold, with 40 to 65 % THD, so it passes freq_20n everywhere. The fault is planted on C1 (tests/faults/half_capacitor.patch) and caught by freq_20n at ss_cold and sf_cold in ``signoff run signoff/osc.toml``. It moves to the layout with it.
+     - Halving C1 gives 58.4 kHz at tt, 84.7 at ss_cold, 80.2 at sf_cold, 43.1 at ff_hot and 44.9 at fs_hot. Halving C2 gives 65.8 at tt but only 52.5 at ss_cold, with 38 to 73 % THD, so it passes freq_20n there (``signoff sim signoff/osc.toml osc --schematic --at io=20n --samples 0`` on a copy with the patch applied). The fault is planted on C1 (tests/faults/half_capacitor.patch) and caught by freq_20n at ss_cold and sf_cold in ``signoff run signoff/osc.toml``. It moves to the layout with it.
    * - RL4
      - A sample at G_eff - 2.5 sigma needs many more cycles than the bench runs.
      - medium
      - Cycle count set from G_eff - 2.5 sigma(G) plus the FFT window.
-     - Measured sigma(G_eff) is 22.7 %, so G_eff - 2.5 sigma = 0.58 does not oscillate at any cycle count. The bench keeps 80 cycles (``cycles`` is printed). Open as review:cycle_count.
+     - Measured sigma(G_eff) is 20.7 % about a mean of 1.184, so G_eff - 2.5 sigma = 0.57 does not oscillate at any cycle count. The bench keeps 80 cycles (``cycles`` is printed). Open as review:cycle_count.
    * - RL5
      - The headroom figures of a two-high pfet stack and a stacked nfet gate cannot both hold in 3.0 V.
      - low
@@ -172,8 +172,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - V1
      - ff_hot at 20 nA and 2 nA rings down: f = 0, settle and THD 100 %.
      - high
-     - Fixed at 20 nA: every signal into a1 and D on 20 fingers. ff_hot 20 nA now runs at 33.3 kHz, 1.12 % THD. ff_hot and fs_hot at 2 nA still do not start.
-     - ``signoff run signoff/osc.toml`` (settle/schematic). Open as osc:spec:settle/schematic.
+     - Fixed at 20 nA: every signal into a1 and D on 20 fingers. Fixed at 2 nA by the F-cell bias change (doc/studies/hot_start): the tails TA, TB and TO had 27 to 49 mV at ff_hot 2 nA and now have 150 to 188 mV. ff_hot runs at 33.6 kHz and 2.35 % THD at 20 nA and settles to 0.002 % at 2 nA.
+     - ``signoff run signoff/osc.toml`` (settle/schematic at the five corners).
    * - V2
      - ss_cold and sf_cold at 20 nA run in a clipped cycle, 34 % THD.
      - high
@@ -187,7 +187,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - V4
      - Under mismatch 18 of 30 samples miss freq_20n_mc and 29 of 30 miss thd_20n_mc; sigma(G_eff) about 27 % from the review's weak-inversion estimate (g_spread.py).
      - high
-     - Not fixed. Moving every signal into a1 removed the charge mirror and PA/PB from G, and sigma(G_eff) is now 22.7 % measured, with 20 of 30 samples starting.
+     - Not fixed. Moving every signal into a1 removed the charge mirror and PA/PB from G, and sigma(G_eff) is now 20.7 % measured, with 19 of 30 samples starting.
      - ``python3 -m analysis.osc_core --monte-carlo`` and ``python3 doc/studies/review_osc_core/g_spread.py``. Open in the three mismatch rows and review:g_eff_spread.
    * - V5
      - Supply pushing at ss_cold of -12 % (clipped cycle).

@@ -16,7 +16,7 @@ def text():
 
 # NETLIST
 def test_tail_as_drawn(text):
-    assert osc_core.tail_fingers(text) == 33
+    assert osc_core.tail_fingers(text) == 34
 
 
 def test_tail_rewritten(text):
