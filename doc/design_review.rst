@@ -63,7 +63,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - An uncascoded 8/2 pfet_g5v0d10v5 source changes 8 % over a 0.6 V drain step at tt and 11.7 % at ss_cold, which fails supply_pushing.
      - high
      - Every pfet current output that sets a bias or a signal is cascoded.
-     - The integrators cascode every nfet sink but leave three pfet sources (XSRC, XCHG, XQ) uncascoded, because their drains sit one V_SG below VDD at every supply. Their tau moves 0.12 % and their gain 0.3 % from 3.0 to 3.6 V (doc/analysis/eq8.rst, ``--table supply``), and a closed-loop bench with an ideal F moved f by 0.35 % at tt (R4 to R10 review). In osc_core every pfet source has a cascode. The supply bench on its schematic moves f by +0.14 % at ss_cold, +0.10 % at sf_cold and +0.17 % at most at any of the five corners (``signoff sim signoff/osc.toml supply --schematic``).
+     - The integrators cascode every nfet sink but leave three pfet sources (XSRC, XCHG, XQ) uncascoded, because their drains sit one V_SG below VDD at every supply. Their tau moves 0.12 % and their gain 0.3 % from 3.0 to 3.6 V (doc/analysis/eq8.rst, ``--table supply``), and a closed-loop bench with an ideal F moved f by 0.35 % at tt (R4 to R10 review). In osc_core every pfet source has a cascode. The supply bench on its schematic moves f by +0.12 % at ss_cold, +0.05 % at sf_cold and +0.17 % at most at any of the five corners (``signoff run signoff/osc.toml``, supply_pushing/schematic).
    * - DR7
      - A 4/4 nfet gives a top-segment slope of 0.89 at ss_cold and a 16/4 pfet 0.90 at sf_cold, which fails tune_slope.
      - medium
@@ -168,7 +168,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - The headroom figures of a two-high pfet stack and a stacked nfet gate cannot both hold in 3.0 V.
      - low
      - Such gates are driven from nfet diode stacks.
-     - The supply bench at 3.0 V settles at ss_cold (67.31 kHz) and sf_cold (63.61 kHz), 20 nA, and moves f by +0.14 % and +0.10 % up to 3.6 V (``signoff sim signoff/osc.toml supply --schematic``).
+     - The supply bench at 3.0 V settles at ss_cold (68.14 kHz) and sf_cold (64.26 kHz), 20 nA, and moves f by +0.12 % and +0.05 % up to 3.6 V (``signoff run signoff/osc.toml``, supply_pushing/schematic).
    * - V1
      - ff_hot at 20 nA and 2 nA rings down: f = 0, settle and THD 100 %.
      - high
@@ -198,7 +198,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Tuning slope 0.79 from 63.2 to 200 nA at tt.
      - medium
      - Fixed with V3: 143.16 kHz at 63.2 nA and 459.51 kHz at 200 nA, slope 1.01.
-     - The tune bench at tt: 1.012 from 63.2 to 200 nA (``signoff sim signoff/osc.toml tune --schematic``).
+     - The tune bench at tt: 1.013 from 63.2 to 200 nA (``signoff run signoff/osc.toml``, tune_slope/schematic).
    * - V7
      - The hold rule (last of 10 swings at least 0.95 of the first) passes a ring-down at G_eff = 0.9997 in a long run.
      - medium
