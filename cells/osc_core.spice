@@ -55,7 +55,7 @@ XPZ pzm pz VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 nf=8
 XPZC pz PCAS pzm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=1
 XPN pnm pz VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1 nf=8
 XPNC nz PCAS pnm VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
-* NZC and NTC sit in triode, so NZ and NT act as plain diodes
+* NZC and NTC sit in or near triode, so NZ and NT act close to plain diodes
 XNZ nzm nz VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 XNZC nz vg nzm VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
@@ -91,7 +91,8 @@ XPTC nt PCAS ptm VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2
 XNT ntm nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=1 nf=16
 XNTC nt vg ntm VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4
 
-* gate bias stacks, I_O/2 each
+* gate bias stacks, I_O/2 each (less at ss -40 C, 200 nA and 3.0 V, where XPGC
+* has no headroom left)
 * BG and BGR run dense so that vg keeps TA, TB and TO at 4 U_T or more
 * at ff 85 C and 2 nA. nco sets M6's drain near a1, where M5's drain sits.
 XBGG vgg vgg vg VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=8

@@ -19,6 +19,11 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   The first F cell has not had a separate review.
 - RL1 to RL5 come from the review of the revised plan (the low-pass
   reference, the damping copy and both integrators lossless).
+- F1 to F6 come from the review of the F-cell bias change (no cascode over
+  M5, denser vg and nco stacks, G_F = 34/32), given only the requirements
+  and the change. It ran after the change had been committed. Its report
+  is doc/reviews/f_bias_change.md and its scripts are in
+  doc/studies/review_f_bias.
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -169,6 +174,36 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - low
      - Such gates are driven from nfet diode stacks.
      - The supply bench at 3.0 V settles at ss_cold (68.14 kHz) and sf_cold (64.26 kHz), 20 nA, and moves f by +0.12 % and +0.05 % up to 3.6 V (``signoff run signoff/osc.toml``, supply_pushing/schematic).
+   * - F1
+     - The 34th tail finger raises G_eff to 1.046 to 1.283 and THD at every corner (tt 2.33 to 2.82 %, ff_hot 1.12 to 2.35 %). Outside the binding rows, ss -40 C, 3.0 V, 200 nA reaches 4.92 % and sf -40 C, 3.6 V, 1 nA 4.78 %.
+     - medium
+     - No change. With 33 fingers and the cascode restored, ff_hot and fs_hot do not start at 2 nA. The binding THD row holds at 3.91 % at worst. Open as review:f_bias_thd.
+     - doc/reviews/f_bias_change.md (F1), ``doc/studies/review_f_bias/startup_batch.sh``.
+   * - F2
+     - Without the cascode, M5's current follows a1: 0.5 to 2.5 % over the a1 swing, G 0.6 to 1.8 % low at the real a1 voltage, and x0 moves 0.007 over the swing at tt.
+     - low
+     - No change. The supply does not enter, and the effect is part of the measured G_eff and THD.
+     - doc/reviews/f_bias_change.md (F2), ``doc/studies/review_f_bias/outdep_batch.sh``.
+   * - F3
+     - The F cell's systematic x0 is -0.055 at fs_hot 2 nA, and spreads from -0.055 to +0.027 over the corners against a 0.02 budget. The denser vg stack makes the tails carry 2.048 I_O against 1.994 I_O from the feeds.
+     - low
+     - Not fixed. Wider feed cascodes shifted every corner and left the spread. No row fails. Open with review:offset_x0.
+     - doc/reviews/f_bias_change.md (F3), ``doc/studies/review_f_bias/offset_batch.sh``.
+   * - F4
+     - At ss -40 C, 3.0 V, 200 nA XPGC has 0.1 mV across it, XPG gives 30 nA of 100 nA and XNZC leaves triode, so two comments in the cell were wrong there.
+     - low
+     - Comments corrected. The loop still runs down to 2.7 V.
+     - cells/osc_core.spice, read; ``doc/studies/review_f_bias/headroom_batch.sh``.
+   * - F5
+     - The frequency margin at ss_cold is 1.78 kHz (68.20 kHz against 70). Removing the cascode adds 0.95 kHz of that.
+     - low
+     - No change on the schematic. k is set again on the extracted netlist (DR3), centred between ss_cold and ff_hot.
+     - ``signoff run signoff/osc.toml`` (freq_20n/schematic).
+   * - F6
+     - fs_hot does not start at 1 nA (stretch row settle_1n), and the comment's 4 U_T holds at 2 nA but not at 1 nA. Tail headroom is not the cause there.
+     - low
+     - No change. Listed as stretch:settle_1n.
+     - ``signoff run signoff/osc.toml`` (settle_1n).
    * - V1
      - ff_hot at 20 nA and 2 nA rings down: f = 0, settle and THD 100 %.
      - high
