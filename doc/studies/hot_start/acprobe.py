@@ -7,16 +7,8 @@ import numpy as np
 from common import cell, osc_core, spice
 
 # small-signal copies of every a1 term and of both states
-PROBES = """
-VFO a1 a1f 0
-VDMP a1 a1d 0
+PROBES = osc_core.PROBES + """VDMP a1 a1d 0
 VYA1 a1 a1y 0
-XPX px x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
-VPX pxv px 0
-VPXV pxv VSS 0.6
-XPY py x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
-VPY pyv py 0
-VPYV pyv VSS 0.6
 IAC VSS x1 dc 0 ac 1e-12
 """
 
