@@ -82,7 +82,7 @@ centre.
   not met (review:g_eff_spread in signoff/pending).
 - G_F = 34/32 gives the hot corners at 2 nA a margin of 4.6 %, which was
   tt's margin at 2 nA with the first F cell. THD at 20 nA stays at most
-  3.91 % (sf_cold).
+  3.91 % (sf_cold, ``signoff run signoff/osc.toml``, thd_20n/schematic).
 
 In-loop lags at tt, 20 nA (``--lags``): integrator 1 0.096 rad, integrator 2
 0.098 rad, F cell 0.047 rad. The integrators' unity rates are 45.5 and
@@ -158,7 +158,7 @@ have not measured which part of the loop takes that difference.
 
 Supply. From 3.0 to 3.6 V at 20 nA the supply bench moves f by at most
 +0.17 % (ff_hot) at the five corners, and by +0.12 % at ss_cold
-(``signoff sim signoff/osc.toml supply --schematic``).
+(``signoff run signoff/osc.toml``, supply_pushing/schematic).
 
 Mismatch at tt, 20 nA, seeds 1 to 30 (``--monte-carlo``): sigma(b1) 0.38,
 sigma(b2) 0.22, sigma(x0) 0.21 with the low-pass in place, sigma(G_eff)
@@ -175,7 +175,7 @@ source 2.0, b1 source 1.5, the pfet reference, cascode bias, a2 source and
 nc2 stack 1.0 each, low-pass 0.7, clamps 0.5 each, outputs 1.0 and I_O
 itself 1.0, in all 42.0 I_O (0.841 uA), which the supply source confirms to
 0.01 %. In oscillation the bench reads 0.881 uA (44.0 I_O) at tt and
-0.887 uA at ss_cold.
+0.887 uA at ss_cold (``signoff run signoff/osc.toml``, idd_20n/schematic).
 
 First cells: equation (8) with n
 --------------------------------
