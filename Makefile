@@ -13,13 +13,14 @@ PEX     := $(CELLS:%=build/pex/%.spice)
 LEF     := $(CELLS:%=build/lef/%.lef)
 DRC     := $(CELLS:%=build/drc/%.txt)
 LVS     := $(CELLS:%=build/lvs/%.txt)
-RINGED  := mir_io tl_loop
+RINGED  := mir_io tl_loop osc_core
+REDUCED := osc_core
 
-.PHONY: all gds drc lvs pex lef netlist views ring test clean
+.PHONY: all gds drc lvs pex lef netlist views ring reduced test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: gds netlist lef pex
+all: gds netlist lef pex reduced
 
 gds: $(GDS)
 netlist: $(NETLIST)
@@ -61,8 +62,17 @@ build/pex/%.spice: build/gds/%.gds scripts/extract.tcl
 build/lvs/%.txt: build/netlist/%.spice cells/%.spice
 	@mkdir -p build/lvs build/log
 	$(NETGEN) -batch lvs "$< $*" "cells/$*.spice $*" $(NETGENRC) $@ > build/log/$*.lvs.log 2>&1
-	@grep -q "Netlists match uniquely" $@ || { tail -30 $@; exit 1; }
+	@grep -q "^Netlists match uniquely\.$$" $@ && ! grep -q "Property errors were found" $@ || { tail -30 $@; exit 1; }
 	@echo "$*: netlists match"
+
+# Magic's extraction from signoff, with the parallel fingers merged, which
+# osc.toml gives signoff to simulate
+reduced: $(REDUCED:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/gds/%.gds cells/%.spice tools/merge_fingers.py signoff/extract.toml
+	@mkdir -p build/log
+	signoff extract signoff/extract.toml $* > build/log/$*.reduced.log 2>&1 || { tail -20 build/log/$*.reduced.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice -o $@
 
 ring: $(RINGED:%=build/gds/%.gds)
 	$(PYTHON) tools/ring_check.py $^ --type ptap

@@ -137,7 +137,9 @@ proc eis::centroid {counts columns rows} {
         lappend consumers [list 1 $first $second]
     }
 
-    # largest deficit first spreads each consumer from inner to outer pairs
+    # Pairs shared by two odd devices take the innermost places, because
+    # their units stand off the centre. Then the largest deficit first
+    # spreads each device from inner to outer pairs.
     set npairs [llength $pairs]
     set given [lrepeat [llength $consumers] 0]
     for {set step 1} {$step <= $npairs} {incr step} {
@@ -147,6 +149,9 @@ proc eis::centroid {counts columns rows} {
             set weight [lindex $consumer 0]
             if {[lindex $given $k] >= $weight} continue
             set deficit [expr {double($step) * $weight / $npairs - [lindex $given $k]}]
+            if {[lindex $consumer 1] != [lindex $consumer 2]} {
+                set deficit [expr {$deficit + $npairs}]
+            }
             if {$deficit > $best_deficit + 1e-9} {
                 set best $k
                 set best_deficit $deficit
@@ -301,9 +306,14 @@ proc eis::Port {name number layer x1 y1 x2 y2} {
     select clear
 }
 
+# A stale copy in build/mag is removed first, because load would read it
+# from the search path and the new cell would be drawn over the old one.
 proc eis::NewCell {name} {
     variable leafdir
+    variable builddir
+    file delete [file join $builddir mag $name.mag]
     addpath $leafdir
+    addpath [file join $builddir mag]
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         cellname delete $name
     }
@@ -335,136 +345,468 @@ proc eis::gds {name} {
     magic::gds write [file join $builddir gds $name.gds]
 }
 
-# DEVICE ARRAY
-# Rows of unit fingers with dummy columns at both ends. Above each row runs a
-# channel of metal 2 tracks, one per net, which the m1 stubs of the leaves
-# reach through via1. Every net leaves the array on a metal 3 trunk at the
-# right, where its port is labelled. The body rail runs through the leaves and
-# joins its trunk from the rail ends.
-#   placement  rows of device indices, row 0 at the bottom
-#   drains     drain net of each device
-#   gates      gate net of each device
-#   source     the common source net
+# GROUPS AND BLOCKS
+# A group is a set of devices of one type, each an integer number of unit
+# fingers with its own drain, gate and source nets, placed on a grid by
+# eis::centroid. A block collects groups and built cells (such as capacitor
+# arrays), and eis::assemble stacks them in bands and routes every net.
 
-proc eis::Array {command name device placement drains gates source dummies} {
+proc eis::CheckNet {command net} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+        error "$command: net name '$net' must be a letter or underscore followed by letters, digits or underscores"
+    }
+    return $net
+}
+
+proc eis::block {args} {
+    variable blocks
+    set command eis::block
+    set options [eis::Options $command {-name "" -ports ""} $args]
+    eis::Require $command $options {-name -ports}
+    set name [dict get $options -name]
+    eis::CheckName $command $name
+    set ports [dict get $options -ports]
+    foreach port $ports {
+        eis::CheckNet $command $port
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "$command: ports {$ports} repeat a name"
+    }
+    dict set blocks $name [dict create ports $ports groups {}]
+    return $name
+}
+
+proc eis::AddGroup {command block name group} {
+    variable blocks
+    if {![info exists blocks] || ![dict exists $blocks $block]} {
+        error "$command: no block '$block' (start it with eis::block)"
+    }
+    eis::CheckName $command $name
+    if {[dict exists $blocks $block groups $name]} {
+        error "$command: block '$block' already has a group '$name'"
+    }
+    dict set blocks $block groups $name $group
+}
+
+# net of each port of a built group, from the -nets option
+proc eis::NetMap {command names nets} {
+    if {[llength $nets] % 2} {
+        error "$command: -nets comes in pairs of port and net, got '$nets'"
+    }
+    foreach {port net} $nets {
+        if {[lsearch -exact $names $port] < 0} {
+            error "$command: -nets names '$port', which is no port here (ports: [join $names {, }])"
+        }
+        eis::CheckNet $command $net
+    }
+    set result {}
+    foreach port $names {
+        if {![dict exists $nets $port]} {
+            error "$command: -nets gives no net for port $port"
+        }
+        lappend result [dict get $nets $port]
+    }
+    return $result
+}
+
+proc eis::PrintRows {command name placement letters} {
+    for {set r [expr {[llength $placement] - 1}]} {$r >= 0} {incr r -1} {
+        set row [lmap slot [lindex $placement $r] {string index $letters $slot}]
+        puts "$command: $name row $r [join $row {}]"
+    }
+}
+
+# DEVICES
+# -devices holds one {DRAIN GATE SOURCE UNITS} entry per device.
+
+proc eis::devices {args} {
+    set command eis::devices
+    set options [eis::Options $command {-block "" -name "" -dev "" -grid "" -devices "" -dummies 1} $args]
+    eis::Require $command $options {-block -name -dev -grid -devices}
+    set name [dict get $options -name]
+    eis::CheckName $command $name
+    set dev [dict get $options -dev]
+    eis::Device $command $dev
+    lassign [eis::ParseGrid $command [dict get $options -grid]] columns rows
+    set dummies [eis::Count $command "dummy count" [dict get $options -dummies] 0]
+
+    set counts {}
+    set nets {}
+    foreach entry [dict get $options -devices] {
+        if {[llength $entry] != 4} {
+            error "$command: device '$entry' must be {DRAIN GATE SOURCE UNITS}"
+        }
+        lassign $entry drain gate source units
+        foreach net [list $drain $gate $source] {
+            eis::CheckNet $command $net
+        }
+        lappend counts [eis::Count $command "unit count" $units]
+        lappend nets [list $drain $gate $source]
+    }
+    if {[llength $counts] > 26} {
+        error "$command: [llength $counts] devices in one group, at most 26"
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    set slots [expr {$columns * $rows}]
+    if {$total > $slots} {
+        error "$command: [join $counts +] = $total units do not fit grid [dict get $options -grid] ($slots slots)"
+    }
+
+    # free slots take dummy fingers, spread like a device of their own
+    set letters [string range ABCDEFGHIJKLMNOPQRSTUVWXYZ 0 [expr {[llength $counts] - 1}]]
+    if {$total < $slots} {
+        lappend counts [expr {$slots - $total}]
+        lappend nets {}
+        append letters -
+    }
+    set placement [eis::centroid $counts $columns $rows]
+    set block [dict get $options -block]
+    eis::AddGroup $command $block $name \
+        [dict create kind device dev $dev placement $placement nets $nets dummies $dummies]
+    eis::PrintRows $command $name $placement $letters
+    return $block
+}
+
+# ROUTED ROWS
+# Bands are stacked from the bottom. A band holds groups side by side, all of
+# one device type and row count, or built cells side by side. Every row of
+# leaves has dummy columns at the ends of each group and a channel of metal 2
+# tracks above it, one per net, which the m1 stubs of the leaves reach
+# through via1. The pins of a band of cells are metal 3 at its bottom edge
+# and drop into the channel below it. A net that meets more than one track
+# runs on a metal 3 trunk in the field at the right; trunks of nets that do
+# not overlap share a column. Every port has a trunk of its own from the
+# bottom edge to the top edge, labelled at the top in port order. The body
+# rail of each row joins its trunk from the rail's right end.
+
+proc eis::Render {command name bands ports margin {sensitive {}}} {
     variable grid
+    variable devices
+    variable builddir
     variable track_pitch
     variable track_width
     variable trunk_pitch
     variable trunk_width
     variable stub_width
 
-    set unit [dict get $device unit]
-    set dummy [dict get $device dummy]
-    set body [dict get $device body]
-    lassign [dict get [eis::leaf $unit] bbox] ux1 uy1 ux2 uy2
-    set width [expr {$ux2 - $ux1}]
-    set height [expr {$uy2 - $uy1}]
-    foreach pin {S D G} {
-        lassign [eis::Pin $unit $pin] x1 y1 x2 y2
-        set stub($pin) [expr {($x1 + $x2) / 2 - $ux1}]
-    }
-    lassign [eis::Pin $unit $body] bx1 by1 bx2 by2
-
-    # one track per net, then one trunk per net and the body
-    set nets [list $source]
-    foreach net [concat $drains $gates] {
-        if {[lsearch -exact $nets $net] < 0} {
-            lappend nets $net
+    # ROWS
+    set rows {}
+    set dummies [dict create]
+    foreach band $bands {
+        set kinds [lsort -unique [lmap group $band {dict get $group kind}]]
+        if {[llength $kinds] != 1} {
+            error "$command: a band holds either groups of devices or built cells, not both"
+        }
+        if {$kinds eq "macro"} {
+            set items {}
+            set pins {}
+            set x $margin
+            set height 0
+            foreach group $band {
+                set cell [dict get $group cell]
+                set info [eis::MagInfo [file join $builddir mag $cell.mag]]
+                lassign [dict get $info bbox] bx1 by1 bx2 by2
+                foreach {pin net} [dict get $group nets] {
+                    if {![dict exists $info labels $pin]} {
+                        error "$command: cell '$cell' has no pin $pin"
+                    }
+                    lassign [dict get $info labels $pin] layer px1 py1 px2 py2
+                    if {$layer ne "metal3" || $py1 != $by1} {
+                        error "$command: pin $pin of '$cell' is not metal 3 at its bottom edge"
+                    }
+                    lappend pins [list $net [expr {$x + $px1 - $bx1}] [expr {$x + $px2 - $bx1}]]
+                }
+                lappend items [list $cell [expr {$x - $bx1}] [expr {-$by1}]]
+                set x [expr {$x + (($bx2 - $bx1 + $grid - 1) / $grid + 1) * $grid}]
+                set height [expr {max($height, $by2 - $by1)}]
+            }
+            set height [expr {(($height + $grid - 1) / $grid) * $grid}]
+            lappend rows [dict create kind macro items $items pins $pins height $height width [expr {$x - $margin}]]
+            continue
+        }
+        set dev [dict get [lindex $band 0] dev]
+        set count [llength [dict get [lindex $band 0] placement]]
+        foreach group $band {
+            if {[dict get $group dev] ne $dev || [llength [dict get $group placement]] != $count} {
+                error "$command: the groups of a band must share device and row count"
+            }
+        }
+        for {set r 0} {$r < $count} {incr r} {
+            set slots {}
+            foreach group $band {
+                set pad [lrepeat [dict get $group dummies] {}]
+                set used [lmap slot [lindex [dict get $group placement] $r] {lindex [dict get $group nets] $slot}]
+                lappend slots {*}$pad {*}$used {*}$pad
+            }
+            lappend rows [dict create kind device dev $dev slots $slots]
+            dict incr dummies $dev [llength [lsearch -all -exact $slots {}]]
         }
     }
-    set ntracks [llength $nets]
-    set channel [expr {$track_pitch * ($ntracks + 1)}]
-    set row_pitch [expr {$height + $channel}]
-    set columns [llength [lindex $placement 0]]
-    set rows [llength $placement]
-    set row_end [expr {($columns + 2 * $dummies) * $width}]
-    set first_trunk [expr {$row_end + $grid + $trunk_pitch / 2}]
-    foreach net [concat $nets [list $body]] k [lsearch -all [concat $nets [list $body]] *] {
-        set trunk($net) [expr {$first_trunk + $k * $trunk_pitch}]
+
+    # CHANNELS
+    # a row's channel takes the nets of its stubs, then those of the cells above
+    set count [llength $rows]
+    for {set k 0} {$k < $count} {incr k} {
+        set row [lindex $rows $k]
+        if {[dict get $row kind] eq "macro"} {
+            if {$k == 0 || [dict get [lindex $rows [expr {$k - 1}]] kind] ne "device"} {
+                error "$command: a band of cells must stand on a band of devices"
+            }
+            continue
+        }
+        set nets {}
+        foreach slot [dict get $row slots] {
+            foreach net $slot {
+                if {$net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+        if {$k + 1 < $count && [dict get [lindex $rows [expr {$k + 1}]] kind] eq "macro"} {
+            foreach pin [dict get [lindex $rows [expr {$k + 1}]] pins] {
+                if {[lindex $pin 0] ni $nets} {
+                    lappend nets [lindex $pin 0]
+                }
+            }
+        }
+
+        # sensitive nets lie nearest the leaves, each with a free track above
+        set order {}
+        foreach net $sensitive {
+            if {$net in $nets} {
+                lappend order $net {}
+            }
+        }
+        foreach net $nets {
+            if {$net ni $sensitive} {
+                lappend order $net
+            }
+        }
+        lset rows $k [dict replace $row nets $order]
     }
 
+    # HEIGHTS AND CONTACTS
+    set y $margin
+    set width 0
+    set contacts [dict create]
+    foreach row $rows k [lsearch -all $rows *] {
+        dict set row y $y
+        if {[dict get $row kind] eq "macro"} {
+            incr y [dict get $row height]
+            set width [expr {max($width, [dict get $row width])}]
+            lset rows $k $row
+            continue
+        }
+        set device [dict get $devices [dict get $row dev]]
+        lassign [dict get [eis::leaf [dict get $device unit]] bbox] ux1 uy1 ux2 uy2
+        set top [expr {$y + $uy2 - $uy1}]
+        set tracks [dict create]
+        foreach net [dict get $row nets] n [lsearch -all [dict get $row nets] *] {
+            if {$net ne ""} {
+                dict set tracks $net [expr {$top + $track_pitch * ($n + 1)}]
+                dict lappend contacts $net [dict get $tracks $net]
+            }
+        }
+        lassign [eis::Pin [dict get $device unit] [dict get $device body]] bx1 by1 bx2 by2
+        dict set row rail [expr {$y + ($by1 + $by2) / 2 - $uy1}]
+        dict lappend contacts [dict get $device body] [dict get $row rail]
+        dict set row tracks $tracks
+        dict set row top $top
+        dict set row pitch [expr {$ux2 - $ux1}]
+        set width [expr {max($width, [llength [dict get $row slots]] * ($ux2 - $ux1))}]
+        set y [expr {$top + $track_pitch * ([llength [dict get $row nets]] + 1)}]
+        lset rows $k $row
+    }
+    set cell_top [expr {(($y + $margin + $grid - 1) / $grid) * $grid}]
+    foreach port $ports {
+        if {![dict exists $contacts $port]} {
+            error "$command: port $port meets no device or cell of '$name'"
+        }
+    }
+    foreach net $sensitive {
+        if {![dict exists $contacts $net]} {
+            error "$command: sensitive net $net meets no device or cell of '$name'"
+        }
+    }
+
+    # TRUNKS
+    # ports first, in port order, then each sensitive net between two free
+    # columns, then the other nets by their lowest contact
+    set field [expr {$margin + $width + $grid + $trunk_pitch / 2}]
+    set bodies [lsort -unique [lmap key [dict keys $devices] {dict get $devices $key body}]]
+    set spans {}
+    set trunks [dict create]
+    set shared [llength $ports]
+    foreach net $sensitive {
+        if {$net in $ports || ![dict exists $contacts $net] || [llength [dict get $contacts $net]] < 2} {
+            continue
+        }
+        set ys [dict get $contacts $net]
+        incr shared 2
+        dict set trunks $net [list [expr {$field + ($shared - 1) * $trunk_pitch}] \
+            [expr {[tcl::mathfunc::min {*}$ys] - 240}] [expr {[tcl::mathfunc::max {*}$ys] + 240}]]
+    }
+    if {$shared > [llength $ports]} {
+        incr shared
+    }
+    dict for {net ys} $contacts {
+        if {$net in $ports || [dict exists $trunks $net]} {
+            continue
+        }
+        if {[llength $ys] > 1 || $net in $bodies} {
+            lappend spans [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        }
+    }
+    foreach port $ports column [lsearch -all $ports *] {
+        set low [expr {[tcl::mathfunc::min {*}[dict get $contacts $port]] - 240}]
+        dict set trunks $port [list [expr {$field + $column * $trunk_pitch}] $low $cell_top]
+    }
+    set free {}
+    foreach span [lsort -integer -index 1 [lsort -index 0 $spans]] {
+        lassign $span net low high
+        set low [expr {$low - 240}]
+        set high [expr {$high + 240}]
+        set column -1
+        foreach end $free c [lsearch -all $free *] {
+            if {$end + $trunk_pitch <= $low} {
+                set column $c
+                break
+            }
+        }
+        if {$column < 0} {
+            set column [llength $free]
+            lappend free $high
+        } else {
+            lset free $column $high
+        }
+        dict set trunks $net [list [expr {$field + ($shared + $column) * $trunk_pitch}] $low $high]
+    }
+    set columns [expr {$shared + [llength $free]}]
+    set right [expr {$field + $columns * $trunk_pitch - $trunk_pitch / 2 + $grid + $margin}]
+    set right [expr {(($right + $grid - 1) / $grid) * $grid}]
+
+    # DRAWING
     eis::NewCell $name
     set half_stub [expr {$stub_width / 2}]
     set half_track [expr {$track_width / 2}]
-
-    for {set r 0} {$r < $rows} {incr r} {
-        set y0 [expr {$r * $row_pitch}]
-        set top [expr {$y0 + $height}]
-        foreach net $nets k [lsearch -all $nets *] {
-            set track_y($net) [expr {$top + $track_pitch * ($k + 1)}]
+    set half_trunk [expr {$trunk_width / 2}]
+    set labelled {}
+    foreach row $rows {
+        set y0 [dict get $row y]
+        if {[dict get $row kind] eq "macro"} {
+            foreach item [dict get $row items] {
+                lassign $item cell x dy
+                eis::Place $cell $x [expr {$y0 + $dy}]
+            }
+            continue
         }
-
-        # leaves
-        set row [lindex $placement $r]
-        set x 0
-        foreach slot [concat [lrepeat $dummies -1] $row [lrepeat $dummies -1]] {
-            eis::Place [expr {$slot < 0 ? $dummy : $unit}] [expr {$x - $ux1}] $y0
-            incr x $width
-        }
-
-        # stubs up to their tracks
+        set device [dict get $devices [dict get $row dev]]
+        set unit [dict get $device unit]
+        lassign [dict get [eis::leaf $unit] bbox] ux1 uy1 ux2 uy2
+        set pitch [dict get $row pitch]
+        set top [dict get $row top]
+        set tracks [dict get $row tracks]
         set reach [dict create]
-        set x [expr {$dummies * $width}]
-        foreach slot $row {
-            foreach pin {S D G} net [list $source [lindex $drains $slot] [lindex $gates $slot]] {
-                set stub_x [expr {$x + $stub($pin)}]
-                set ty $track_y($net)
+
+        # leaves and stubs
+        set x $margin
+        foreach slot [dict get $row slots] {
+            eis::Place [expr {$slot eq "" ? [dict get $device dummy] : $unit}] [expr {$x - $ux1}] [expr {$y0 - $uy1}]
+            foreach pin {D G S} net $slot {
+                if {$net eq ""} {
+                    continue
+                }
+                lassign [eis::Pin $unit $pin] px1 py1 px2 py2
+                set stub_x [expr {$x + ($px1 + $px2) / 2 - $ux1}]
+                set ty [dict get $tracks $net]
                 eis::Paint metal1 [expr {$stub_x - $half_stub}] $top [expr {$stub_x + $half_stub}] [expr {$ty + $half_stub + 100}]
                 eis::Via via1 $stub_width $stub_x $ty
                 dict lappend reach $net $stub_x
             }
-            incr x $width
+            incr x $pitch
         }
 
-        # tracks out to their trunks
-        foreach net $nets {
-            if {![dict exists $reach $net]} {
+        # pins of the cells above
+        foreach other $rows {
+            if {[dict get $other kind] ne "macro" || [dict get $other y] != $top + $track_pitch * ([llength [dict get $row nets]] + 1)} {
                 continue
             }
+            foreach pin [dict get $other pins] {
+                lassign $pin net px1 px2
+                set ty [dict get $tracks $net]
+                set px [expr {($px1 + $px2) / 2}]
+                eis::Paint metal3 $px1 [expr {$ty - 240}] $px2 [dict get $other y]
+                eis::Via via2 280 $px $ty
+                dict lappend reach $net $px
+            }
+        }
+
+        # tracks, out to their trunks
+        dict for {net ty} $tracks {
             set left [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - $half_stub - 100}]
-            set ty $track_y($net)
-            eis::Paint metal2 $left [expr {$ty - $half_track}] [expr {$trunk($net) + 240}] [expr {$ty + $half_track}]
-            eis::Via via2 280 $trunk($net) $ty
+            set end [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + $half_stub + 100}]
+            if {[dict exists $trunks $net]} {
+                set tx [lindex [dict get $trunks $net] 0]
+                set end [expr {$tx + 240}]
+                eis::Via via2 280 $tx $ty
+            }
+            eis::Paint metal2 $left [expr {$ty - $half_track}] $end [expr {$ty + $half_track}]
+            if {![dict exists $trunks $net] && $net ni $labelled} {
+                eis::Label $net metal2 $left [expr {$ty - $half_track}] [expr {$left + 200}] [expr {$ty + $half_track}]
+                lappend labelled $net
+            }
         }
 
         # body rail out to its trunk
-        set rail_y [expr {$y0 + ($by1 + $by2) / 2 - $uy1}]
-        eis::Paint metal1 [expr {$row_end - 100}] [expr {$y0 + $by1 - $uy1}] [expr {$trunk($body) + 240}] [expr {$y0 + $by2 - $uy1}]
-        eis::Via via1 $stub_width $trunk($body) $rail_y
-        eis::Paint metal2 [expr {$trunk($body) - 240}] [expr {$rail_y - $half_track}] [expr {$trunk($body) + 240}] [expr {$rail_y + $half_track}]
-        eis::Via via2 280 $trunk($body) $rail_y
+        set body [dict get $device body]
+        lassign [eis::Pin $unit $body] bx1 by1 bx2 by2
+        set rail [dict get $row rail]
+        set tx [lindex [dict get $trunks $body] 0]
+        set row_end [expr {$margin + [llength [dict get $row slots]] * $pitch}]
+        eis::Paint metal1 [expr {$row_end - 100}] [expr {$y0 + $by1 - $uy1}] [expr {$tx + 240}] [expr {$y0 + $by2 - $uy1}]
+        eis::Via via1 $stub_width $tx $rail
+        eis::Paint metal2 [expr {$tx - 240}] [expr {$rail - $half_track}] [expr {$tx + 240}] [expr {$rail + $half_track}]
+        eis::Via via2 280 $tx $rail
     }
 
-    # trunks from the bottom edge to the top edge, ports at the top
-    set cell_top [expr {$rows * $row_pitch}]
-    set cell_right [expr {(($trunk($body) + $trunk_pitch / 2 + $grid - 1) / $grid) * $grid}]
-    set half_trunk [expr {$trunk_width / 2}]
-    set ports [concat [lrange $nets 1 end] [list $source $body]]
-    foreach net $ports number [lsearch -all $ports *] {
-        set tx $trunk($net)
-        eis::Paint metal3 [expr {$tx - $half_trunk}] 0 [expr {$tx + $half_trunk}] $cell_top
-        eis::Port $net [expr {$number + 1}] metal3 [expr {$tx - $half_trunk}] [expr {$cell_top - 600}] [expr {$tx + $half_trunk}] $cell_top
+    # trunks and their labels
+    dict for {net trunk} $trunks {
+        lassign $trunk tx low high
+        eis::Paint metal3 [expr {$tx - $half_trunk}] $low [expr {$tx + $half_trunk}] $high
+        set number [lsearch -exact $ports $net]
+        if {$number >= 0} {
+            eis::Port $net [expr {$number + 1}] metal3 [expr {$tx - $half_trunk}] [expr {$high - 600}] [expr {$tx + $half_trunk}] $high
+        } else {
+            eis::Label $net metal3 [expr {$tx - $half_trunk}] $low [expr {$tx + $half_trunk}] [expr {$low + 200}]
+        }
     }
-    eis::FixBox 0 0 $cell_right $cell_top
-
+    eis::FixBox 0 0 $right $cell_top
     eis::Save $name
-    for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
-        set letters [lmap slot [lindex $placement $r] {string index ABCDEFGHIJKLMNOPQRSTUVWXYZ $slot}]
-        puts "$command: $name row $r [join $letters {}]"
+    return [dict create width $right height $cell_top columns $columns dummies $dummies]
+}
+
+# a group goes into its block, or without one is drawn as a cell of its own
+# with the given ports and the body rail
+proc eis::Group {command name block dev placement nets dummies ports} {
+    variable devices
+    set group [dict create kind device dev $dev placement $placement nets $nets dummies $dummies]
+    if {$block ne ""} {
+        eis::AddGroup $command $block $name $group
+    } else {
+        eis::Render $command $name [list [list $group]] [concat $ports [dict get $devices $dev body]] 0
     }
-    return $ports
 }
 
 # MIRROR
 
 proc eis::mirror {args} {
     set command eis::mirror
-    set options [eis::Options $command {-name "" -dev "" -ratio "" -grid "" -dummies 1} $args]
+    set options [eis::Options $command {-name "" -dev "" -ratio "" -grid "" -dummies 1 -block "" -nets ""} $args]
     eis::Require $command $options {-name -dev -ratio -grid}
     set name [dict get $options -name]
     eis::CheckName $command $name
-    set device [eis::Device $command [dict get $options -dev]]
+    set dev [dict get $options -dev]
+    eis::Device $command $dev
     set ratio [dict get $options -ratio]
     foreach entry $ratio {
         eis::Count $command "ratio entry" $entry
@@ -478,19 +820,26 @@ proc eis::mirror {args} {
         error "$command: ratio {$ratio} has $units units, which do not fill grid [dict get $options -grid] ($slots slots) a whole number of times"
     }
     set copies [expr {$slots / $units}]
-    set counts {}
+    set counts [lmap entry $ratio {expr {$entry * $copies}}]
     set drains {}
-    set gates {}
     foreach entry $ratio {
-        lappend counts [expr {$entry * $copies}]
-        lappend drains D[llength $counts]
-        lappend gates G
+        lappend drains D[expr {[llength $drains] + 1}]
     }
+    set names [concat $drains G S]
+    set block [dict get $options -block]
+    if {$block ne ""} {
+        set names [eis::NetMap $command $names [dict get $options -nets]]
+    } elseif {[dict get $options -nets] ne ""} {
+        error "$command: -nets needs -block"
+    }
+    set gate [lindex $names end-1]
+    set source [lindex $names end]
+    set nets [lmap drain [lrange $names 0 end-2] {list $drain $gate $source}]
     set placement [eis::centroid $counts $columns $rows]
-
-    eis::Array $command $name $device $placement $drains $gates S $dummies
+    eis::Group $command $name $block $dev $placement $nets $dummies $names
+    eis::PrintRows $command $name $placement ABCDEFGHIJKLMNOPQRSTUVWXYZ
     puts "$command: $name built, units [join $counts +] on grid ${columns}x$rows with $dummies dummy columns each side"
-    return $name
+    return [expr {$block eq "" ? $name : $block}]
 }
 
 # PAIR
@@ -499,11 +848,12 @@ proc eis::mirror {args} {
 
 proc eis::pair {args} {
     set command eis::pair
-    set options [eis::Options $command {-name "" -dev "" -pattern "" -dummies 1} $args]
+    set options [eis::Options $command {-name "" -dev "" -pattern "" -dummies 1 -block "" -nets ""} $args]
     eis::Require $command $options {-name -dev -pattern}
     set name [dict get $options -name]
     eis::CheckName $command $name
-    set device [eis::Device $command [dict get $options -dev]]
+    set dev [dict get $options -dev]
+    eis::Device $command $dev
     set pattern [dict get $options -pattern]
     set dummies [eis::Count $command "dummy count" [dict get $options -dummies] 0]
 
@@ -526,8 +876,72 @@ proc eis::pair {args} {
 
     # rows are given top first, as they are read
     set placement [lreverse $placement]
-    eis::Array $command $name $device $placement {DA DB} {GA GB} S $dummies
+    set names {DA DB GA GB S}
+    set block [dict get $options -block]
+    if {$block ne ""} {
+        set names [eis::NetMap $command $names [dict get $options -nets]]
+    } elseif {[dict get $options -nets] ne ""} {
+        error "$command: -nets needs -block"
+    }
+    lassign $names drain_a drain_b gate_a gate_b source
+    set nets [list [list $drain_a $gate_a $source] [list $drain_b $gate_b $source]]
+    eis::Group $command $name $block $dev $placement $nets $dummies $names
+    eis::PrintRows $command $name $placement AB
     puts "$command: $name built, pattern {$pattern} with $dummies dummy columns each side"
+    return [expr {$block eq "" ? $name : $block}]
+}
+
+# ASSEMBLY
+# -bands lists the groups of each band, bottom band first; without it every
+# group takes a band of its own, in the order the groups were added.
+
+proc eis::assemble {args} {
+    variable blocks
+    variable grid
+    set command eis::assemble
+    set options [eis::Options $command {-block "" -bands "" -sensitive ""} $args]
+    eis::Require $command $options {-block}
+    set name [dict get $options -block]
+    if {![info exists blocks] || ![dict exists $blocks $name]} {
+        error "$command: no block '$name' (start it with eis::block)"
+    }
+    set groups [dict get $blocks $name groups]
+    if {[dict size $groups] == 0} {
+        error "$command: block '$name' has no groups"
+    }
+    set bands [dict get $options -bands]
+    if {$bands eq ""} {
+        set bands [lmap group [dict keys $groups] {list $group}]
+    }
+    set sensitive [dict get $options -sensitive]
+    foreach net $sensitive {
+        eis::CheckNet $command $net
+    }
+    set seen {}
+    foreach band $bands {
+        foreach group $band {
+            if {![dict exists $groups $group]} {
+                error "$command: band {$band} names '$group', which is no group of '$name'"
+            }
+            if {$group in $seen} {
+                error "$command: group '$group' stands in more than one band"
+            }
+            lappend seen $group
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {$group ni $seen} {
+            error "$command: group '$group' stands in no band"
+        }
+    }
+
+    set size [eis::Render $command $name [lmap band $bands {lmap group $band {dict get $groups $group}}] [dict get $blocks $name ports] [expr {4 * $grid}] $sensitive]
+
+    # dummy fingers by device, for the schematic's dummy lines
+    dict for {dev count} [dict get $size dummies] {
+        puts "$command: $name has $count dummy fingers of $dev"
+    }
+    puts "$command: $name built, [llength $bands] bands, [dict get $size columns] trunk columns, [expr {[dict get $size width] / 1000.0}] x [expr {[dict get $size height] / 1000.0}] um"
     return $name
 }
 
@@ -625,17 +1039,19 @@ proc eis::ring {args} {
 }
 
 # CAPACITOR ARRAY
-# MiM units in two rows, assigned to the capacitors by eis::centroid. The
-# metal 3 bottom plates are joined into one net on the quiet rail. The first
-# capacitor's top plates meet a metal 4 track below the array (row 0) or
-# above it (row 1), joined at the left; the second capacitor's meet a
-# track between the rows, so the two never cross.
+# MiM units in two rows, assigned to one or two capacitors by eis::centroid.
+# The metal 3 bottom plates are joined into one net on the quiet rail. The
+# first capacitor's top plates meet a metal 4 track below the array (row 0)
+# or above it (row 1), joined at the left; the second capacitor's meet a
+# track between the rows, which leaves at the right, so the two never cross.
+# Every pin drops to metal 3 at the bottom edge, where a block's channel
+# takes it.
 
 proc eis::caparray {args} {
     variable capacitors
 
     set command eis::caparray
-    set options [eis::Options $command {-name "" -unit "" -count "" -centroid "" -bottom VSS} $args]
+    set options [eis::Options $command {-name "" -unit "" -count "" -centroid "" -bottom VSS -block "" -nets ""} $args]
     eis::Require $command $options {-name -unit -count -centroid}
     set name [dict get $options -name]
     eis::CheckName $command $name
@@ -653,30 +1069,42 @@ proc eis::caparray {args} {
             error "$command: centroid letter '$letter' must be one capital letter"
         }
     }
-    if {[llength $letters] != 2} {
-        error "$command: centroid {$letters} names [llength $letters] capacitors, and the array is built for two"
+    set capacitors_built [llength $letters]
+    if {$capacitors_built < 1 || $capacitors_built > 2} {
+        error "$command: centroid {$letters} names $capacitors_built capacitors, and the array is built for one or two"
     }
-    if {$count % 4} {
-        error "$command: $count units do not split evenly over [llength $letters] capacitors in two rows"
+    if {$count % (2 * $capacitors_built)} {
+        error "$command: $count units do not split evenly over two rows and the capacitors {$letters}"
     }
-    set bottom [dict get $options -bottom]
+    set bottom [eis::CheckNet $command [dict get $options -bottom]]
     set leaf [dict get $capacitors $unit]
+    set names [lrange [list C1 C2] 0 [expr {$capacitors_built - 1}]]
+    lappend names $bottom
+    set block [dict get $options -block]
+    set cell $name
+    if {$block ne ""} {
+        set nets [eis::NetMap $command $names [dict get $options -nets]]
+        set cell ${block}_$name
+    } elseif {[dict get $options -nets] ne ""} {
+        error "$command: -nets needs -block"
+    }
 
     set columns [expr {$count / 2}]
-    set placement [eis::centroid [list [expr {$count / 2}] [expr {$count / 2}]] $columns 2]
+    set share [expr {$count / $capacitors_built}]
+    set placement [eis::centroid [lrepeat $capacitors_built $share] $columns 2]
 
     # leaf geometry
     lassign [dict get [eis::leaf $leaf] bbox] ux1 uy1 ux2 uy2
     set pitch [expr {$ux2 - $ux1}]
     lassign [eis::Pin $leaf TOP] tx1 ty1 tx2 ty2
-    lassign [eis::Pin $leaf BOT] bx1 by1 bx2 by2
     set plate_inset [expr {$tx1 - $ux1}]
     set track 1000
     set stub 2000
     set strap 2000
+    set pad 600
     set margin [expr {2 * $track}]
 
-    eis::NewCell $name
+    eis::NewCell $cell
     set width [expr {$columns * $pitch}]
     set height [expr {2 * $pitch}]
     for {set r 0} {$r < 2} {incr r} {
@@ -685,7 +1113,7 @@ proc eis::caparray {args} {
         }
     }
 
-    # bottom plates joined across every gap
+    # bottom plates joined across every gap, and down to the bottom edge
     set x0 $margin
     set y0 $margin
     set half [expr {$strap / 2}]
@@ -695,8 +1123,10 @@ proc eis::caparray {args} {
     }
     for {set r 0} {$r < 2} {incr r} {
         set cy [expr {$y0 + $r * $pitch + $pitch / 2}]
-        eis::Paint metal3 0 [expr {$cy - $half}] [expr {$x0 + $width - $pitch / 2}] [expr {$cy + $half}]
+        eis::Paint metal3 $x0 [expr {$cy - $half}] [expr {$x0 + $width - $pitch / 2}] [expr {$cy + $half}]
     }
+    set bottom_x [expr {$x0 + $pitch / 2}]
+    eis::Paint metal3 [expr {$bottom_x - $half}] 0 [expr {$bottom_x + $half}] [expr {$y0 + $pitch / 2}]
 
     # top plate tracks
     set half_track [expr {$track / 2}]
@@ -704,8 +1134,6 @@ proc eis::caparray {args} {
     set low_y [expr {$y0 - $track}]
     set mid_y [expr {$y0 + $pitch}]
     set high_y [expr {$y0 + $height + $track}]
-    set first [lindex $letters 0]
-    set second [lindex $letters 1]
     set reach_first {}
     set reach_second {}
     for {set r 0} {$r < 2} {incr r} {
@@ -728,26 +1156,48 @@ proc eis::caparray {args} {
             }
         }
     }
-    set right [expr {$x0 + $width + $margin}]
+    # both capacitors leave at the right, C2 outermost, so that a block's
+    # trunks at the right see short tracks from the integrating nodes
+    set right [expr {$x0 + $width + $margin + 2 * $track}]
     set join_x [expr {$margin / 2}]
-    foreach ty [list $low_y $high_y] {
-        eis::Paint metal4 [expr {$join_x - $half_track}] [expr {$ty - $half_track}] [expr {[tcl::mathfunc::max {*}$reach_first] + $half_stub}] [expr {$ty + $half_track}]
-    }
+    set first_x [expr {$right - 5 * $half_track}]
+    eis::Paint metal4 [expr {$join_x - $half_track}] [expr {$high_y - $half_track}] [expr {[tcl::mathfunc::max {*}$reach_first] + $half_stub}] [expr {$high_y + $half_track}]
+    eis::Paint metal4 [expr {$join_x - $half_track}] [expr {$low_y - $half_track}] [expr {$first_x + $half_track}] [expr {$low_y + $half_track}]
     eis::Paint metal4 [expr {$join_x - $half_track}] [expr {$low_y - $half_track}] [expr {$join_x + $half_track}] [expr {$high_y + $half_track}]
-    eis::Paint metal4 [expr {[tcl::mathfunc::min {*}$reach_second] - $half_stub}] [expr {$mid_y - $half_track}] $right [expr {$mid_y + $half_track}]
+    eis::Paint metal4 [expr {$first_x - $half_track}] 0 [expr {$first_x + $half_track}] [expr {$low_y + $half_track}]
+    set pins [list C1 $first_x]
+    if {$capacitors_built == 2} {
+        set exit_x [expr {$right - $half_track}]
+        eis::Paint metal4 [expr {[tcl::mathfunc::min {*}$reach_second] - $half_stub}] [expr {$mid_y - $half_track}] $right [expr {$mid_y + $half_track}]
+        eis::Paint metal4 [expr {$exit_x - $half_track}] 0 $right [expr {$mid_y + $half_track}]
+        lappend pins C2 $exit_x
+    }
 
-    # ports
-    eis::Port C1 1 metal4 [expr {$join_x - $half_track}] [expr {$high_y - $half_track}] [expr {$join_x + $half_track}] [expr {$high_y + $half_track}]
-    eis::Port C2 2 metal4 [expr {$right - $track}] [expr {$mid_y - $half_track}] $right [expr {$mid_y + $half_track}]
-    eis::Port $bottom 3 metal3 0 [expr {$y0 + $pitch / 2 - $half}] $strap [expr {$y0 + $pitch / 2 + $half}]
+    # pins, metal 3 at the bottom edge
+    set number 0
+    foreach {pin x} $pins {
+        eis::Via via3 320 $x [expr {$pad / 2}]
+        eis::Paint metal3 [expr {$x - $half_track}] 0 [expr {$x + $half_track}] $pad
+        eis::Port $pin [incr number] metal3 [expr {$x - $half_track}] 0 [expr {$x + $half_track}] $pad
+    }
+    eis::Port $bottom [incr number] metal3 [expr {$bottom_x - $half}] 0 [expr {$bottom_x + $half}] $pad
     eis::FixBox 0 0 $right [expr {$high_y + $half_track + $track}]
 
-    eis::Save $name
+    eis::Save $cell
     foreach r {1 0} {
-        puts "$command: $name row $r [join [lmap slot [lindex $placement $r] {lindex $letters $slot}] {}]"
+        puts "$command: $cell row $r [join [lmap slot [lindex $placement $r] {lindex $letters $slot}] {}]"
     }
-    puts "$command: $name built, [expr {$count / 2}] units of $unit for each of C1 ($first) and C2 ($second)"
-    return $name
+    if {$block ne ""} {
+        set map {}
+        foreach pin $names net $nets {
+            lappend map $pin $net
+        }
+        eis::AddGroup $command $block $name [dict create kind macro cell $cell nets $map]
+        puts "$command: $cell built, $share units of $unit for each of [join $nets {, }] (bottom plates on [lindex $nets end])"
+        return $block
+    }
+    puts "$command: $cell built, $share units of $unit for each of [join [lrange $names 0 end-1] { and }] ([join $letters { and }])"
+    return $cell
 }
 
 # VIEWS

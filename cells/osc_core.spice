@@ -185,4 +185,10 @@ XF VDD VSS x1 z a1 pb pcas nc2 f_lp
 * OUTPUTS, I(x1)/2 and I(x2)/2
 XOI OUTI x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 XOQ OUTQ x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
+
+* DUMMIES
+* The layout's dummy fingers, every terminal on their rail. eis::assemble prints
+* their count, which these lines must follow.
+XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=260 l=1 nf=65
+XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=112 l=1 nf=14
 .ends osc_core

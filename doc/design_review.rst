@@ -24,6 +24,11 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   and the change. It ran after the change had been committed. Its report
   is doc/reviews/f_bias_change.md and its scripts are in
   doc/studies/review_f_bias.
+- L1 to L6 come from the review of the osc_core layout change (eis::assemble,
+  the merged extracted netlist and the block faults), given only the
+  requirements and the change, before it was committed. Its report is
+  doc/reviews/layout_change.md and its scripts are in
+  doc/studies/review_layout. B1 to B3 were found while the layout was built.
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -63,7 +68,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - signoff judges an analog cell's port order only when the cell gives ports, so a swap on the .subckt line passes. Netgen merges parallel W before its 1 % test, so one finger of four moved by 1.25 % passes.
      - high
      - osc_core gives ports = "VDD VSS IO OUTI OUTQ"; the W patch moves one loop device's merged W by 1.5 %.
-     - The W fault is planted on the loop pair tl_loop (tests/faults/loop_w_past_tolerance.patch, one finger of A from 4 to 4.24 um) and caught by lvs in every ``signoff run``. The port-swap fault needs osc_core and is not built yet.
+     - The W fault is planted on the integrator's loop transistor PB in osc_core (tests/faults/loop_w_past_tolerance.patch, merged W from 32 to 32.48 um) and the port swap on osc_core's .subckt line (tests/faults/ports_swapped.patch). Both are caught by signoff's lvs in every ``signoff run`` (the swap by osc_core/port_order). ``make lvs`` alone does not see the swap, because netgen matches pins by name.
    * - DR6
      - An uncascoded 8/2 pfet_g5v0d10v5 source changes 8 % over a 0.6 V drain step at tt and 11.7 % at ss_cold, which fails supply_pushing.
      - high
@@ -249,3 +254,48 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - low
      - Fixed: the first integrator's equation now carries G and the constant 1 - G, and the clamp's level is given at tt.
      - cells/osc_core.spice, read line by line.
+   * - L1
+     - A device written w=N*unit nf=N does not simulate like N unit fingers, because the kit's model takes the bin and the narrow-width term of the vth shift from the total w. Eight merged 4/1 nfet fingers carry 6.3 % less current than eight fingers at tt and 15.5 % less at sf_cold, eight 8/1 pfet fingers 34 % less at tt. The first merged netlist gave 5.67 % THD at sf_cold where the flat one gives 4.28 %.
+     - high
+     - tools/merge_fingers.py now writes each device as one unit finger with mult=N m=N, which simulates exactly as the N fingers (0.0000 % at tt, sf_cold and ff_hot, nfet and pfet). The schematic still writes w=N*unit nf=N, so its figures do not model the layout's fingers. It is listed as review:finger_model and is rewritten with the schematic's next change.
+     - ``python3 doc/studies/review_layout/merge_corner.py tt sf_cold`` (nf form), tests/test_merge_fingers.py, and ``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``: 42.056 kHz and 4.2833 % THD on both netlists.
+   * - L2
+     - The extracted block runs at 29.67 kHz at tt and 22.49 kHz with 9.34 % THD at ff_hot, against 46.20 kHz on the schematic. Wiring on the loop's inner nodes (a1 235 fF, xi1_s 304 fF, nc2 335 fF) moves f and G together. Removing the wiring of x1, x2 and z alone from the extracted netlist raises f at tt only from 29.7 to 31.6 kHz, removing every other wiring capacitor raises it to 42.1 kHz.
+     - high
+     - Not fixed here. Rows freq_20n, tune_slope and thd_20n and the MC rows stay in signoff/pending with their extracted figures. k and the layout are set again on the extracted netlist in the next change.
+     - ``signoff run signoff/osc.toml``; ``python3 doc/studies/osc_core_layout/wiring.py`` for the wiring study.
+   * - L3
+     - x1, x2 and z carry 229.7, 222.5 and 205.5 fF of wiring, over 10 % of 2 pF, and nothing measured it.
+     - medium
+     - ``python3 -m analysis.node_cap`` measures it (tests/test_node_cap.py). The figure stays open as layout:node_cap.
+     - ``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p z=2p`` after ``make reduced``.
+   * - L4
+     - Magic extracts 20.5 fF of metal 4 over metal 3 under each MiM top plate beside the MiM device, although the capm plate lies between them. That is 82 fF on each of x1, x2 and z, about 4 % of C in every extracted simulation.
+     - medium
+     - No change to the extraction, which is signoff's. The figure is reported with and without this part in doc/osc_core_layout.rst.
+     - ``sh doc/studies/review_layout/mim_unit_plates.sh``.
+   * - L5
+     - In the 41x1 pfet source mirror the b1 source sat 4.0 pitches off centre and the integrators' forced-current sources 2.4 and 2.6 pitches, and the integrators' input diodes 3 and 4 pitches either side of centre.
+     - medium
+     - eis::centroid gives the pairs shared by two odd devices the innermost places. The b1 source now sits 0.33 pitches off, the forced-current sources 0.2 and 0.4, and the input diodes 1 pitch either side. A single finger can stand on the centre only alone, so one-finger devices stay off it.
+     - ``python3 doc/studies/review_layout/centroids.py build/log/osc_core.gds.log sources copies``; tests/test_tiling.py (centroid cases).
+   * - L6
+     - The W fault edits the integ subcircuit, so PB widens in both integrators.
+     - low
+     - No change. PB is the loop transistor of the translinear loop, and the schematic has it once. signoff's report names both instances.
+     - ``signoff run signoff/osc.toml`` (faults: loop_w_past_tolerance).
+   * - B1
+     - ``make lvs`` accepted netgen's "Netlists match uniquely with property errors", so a size error passed the design loop.
+     - high
+     - The Makefile asks for the exact match line and refuses "Property errors were found".
+     - tests/test_tiling.py::test_block_matches_its_schematic_and_is_drc_clean, which first failed on a wrong dummy width.
+   * - B2
+     - A rebuild in the same build folder loaded the old cell from build/mag and drew the new one over it, which shorted every net of osc_core.
+     - high
+     - eis::NewCell deletes the stale copy before it loads the cell.
+     - tests/test_tiling.py::test_a_rebuild_in_the_same_folder_draws_afresh, which fails without the fix.
+   * - B3
+     - netgen keeps shorted dummy fingers, so the block did not match a schematic without them.
+     - medium
+     - eis::assemble prints the dummy count of each device type, and the schematic carries one dummy line a type.
+     - ``make lvs`` and signoff's lvs on osc_core.

@@ -1,7 +1,7 @@
 set cell $::env(EIS_CELL)
 set folder [file normalize build/pex]
 file mkdir $folder build/ext/pex
-addpath build/mag
+addpath [file normalize build/mag]
 load $cell -silent
 select top cell
 cd build/ext/pex

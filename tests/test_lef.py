@@ -10,6 +10,7 @@ PORTS = {
     "mir_io": "D1 D2 D3 G S VSS",
     "tl_loop": "DA DB GA GB S VSS",
     "c_int": "C1 C2 VDD",
+    "osc_core": "VDD VSS IO OUTI OUTQ",
 }
 
 

@@ -64,6 +64,8 @@ def layouts_equal(first, second):
 MIR_IO = "-name mir_io -dev nfet_g5v0d10v5 -ratio {1 1 2} -grid 4x2 -dummies 1"
 NFET = "-name m -dev nfet_g5v0d10v5"
 CAP = "caparray -name c -unit cap_mim_m3_1"
+BLOCK = "block -name b -ports {VDD VSS A}"
+DEVICES = "devices -block b -name g -dev nfet_g5v0d10v5"
 
 # one row per error: the calls, and a part of the message that names the value
 ERRORS = [
@@ -102,9 +104,49 @@ ERRORS = [
     ("caparray -name c -unit nokit -count 8 -centroid {A B}", "unit 'nokit' is not a MiM device"),
     ("caparray -name c -unit nfet_g5v0d10v5 -count 8 -centroid {A B}", "unit 'nfet_g5v0d10v5' is not a MiM device"),
     ("caparray -name c -unit cap_mim_m4_2 -count 8 -centroid {A B}", "unit 'cap_mim_m4_2' is not a MiM device"),
+    (f"{CAP} -count 5 -centroid {{A}}", "5 units do not split evenly over two rows and the capacitors {A}"),
+    (f"{CAP} -count 8 -centroid {{A B}} -nets {{C1 x}}", "-nets needs -block"),
+    (f"{BLOCK}; {CAP} -count 8 -centroid {{A B}} -block b -nets {{C1 x C2 y}}", "-nets gives no net for port VSS"),
     ("lef c_int", "cell 'c_int' has not been built"),
     ("netlist c_int", "cell 'c_int' has not been built"),
     ("netlist", "a cell name is required"),
+    ("block -ports {A B}", "-name is required"),
+    ("block -name b -ports {A B A}", "ports {A B A} repeat a name"),
+    ("block -name b -ports {A 2B}", "net name '2B'"),
+    (f"{DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}", "no block 'b'"),
+    (f"{BLOCK}; devices -name g -dev nfet_g5v0d10v5 -grid 2x1 -devices {{{{A A VSS 2}}}}", "-block is required"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS}}}}", "'A A VSS' must be {DRAIN GATE SOURCE UNITS}"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A 1x VSS 2}}}}", "net name '1x'"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 0}}}}", "unit count '0'"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 3}}}}", "3 = 3 units do not fit grid 2x1 (2 slots)"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}",
+     "block 'b' already has a group 'g'"),
+    (f"{BLOCK}; {DEVICES} -grid 27x1 -devices {{" + " ".join(f"{{A A VSS 1}}" for _ in range(27)) + "}",
+     "27 devices in one group, at most 26"),
+    (f"{BLOCK}; mirror -block b -name m -dev nfet_g5v0d10v5 -ratio {{1 1}} -grid 2x1 -nets {{D1 A D2 B G A}}",
+     "-nets gives no net for port S"),
+    (f"{BLOCK}; mirror -block b -name m -dev nfet_g5v0d10v5 -ratio {{1 1}} -grid 2x1 -nets {{D1 A D2 B G A S VSS D3 C}}",
+     "-nets names 'D3', which is no port here"),
+    ("mirror -name m -dev nfet_g5v0d10v5 -ratio {1 1} -grid 2x1 -nets {D1 A}", "-nets needs -block"),
+    ("assemble -block b", "no block 'b'"),
+    (f"{BLOCK}; assemble -block b", "block 'b' has no groups"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; assemble -block b -bands {{{{g h}}}}",
+     "band {g h} names 'h', which is no group of 'b'"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; assemble -block b -bands {{g g}}",
+     "group 'g' stands in more than one band"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; devices -block b -name h -dev nfet_g5v0d10v5 "
+     "-grid 2x1 -devices {{VDD A VSS 2}}; assemble -block b -bands {g}", "group 'h' stands in no band"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; devices -block b -name h -dev pfet_g5v0d10v5 "
+     "-grid 2x1 -devices {{VDD A VDD 2}}; assemble -block b -bands {{g h}}", "groups of a band must share device and row count"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; devices -block b -name h -dev nfet_g5v0d10v5 "
+     "-grid 1x2 -devices {{VDD A VSS 2}}; assemble -block b -bands {{g h}}", "groups of a band must share device and row count"),
+    (f"{BLOCK}; {CAP} -count 4 -centroid {{A}} -block b -nets {{C1 A VSS VSS}}; {DEVICES} -grid 2x1 "
+     "-devices {{VDD A VSS 2}}; assemble -block b -bands {c g}", "a band of cells must stand on a band of devices"),
+    (f"{BLOCK}; {CAP} -count 4 -centroid {{A}} -block b -nets {{C1 A VSS VSS}}; {DEVICES} -grid 2x1 "
+     "-devices {{VDD A VSS 2}}; assemble -block b -bands {{g c}}", "a band holds either groups of devices or built cells"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 2}}}}; assemble -block b", "port VDD meets no device or cell"),
+    (f"{BLOCK}; {DEVICES} -grid 2x1 -devices {{{{A A VSS 1}} {{VDD A VSS 1}}}}; assemble -block b -sensitive {{x}}",
+     "sensitive net x meets no device or cell"),
 ]
 
 
@@ -140,6 +182,13 @@ def test_two_builds_give_the_same_layout(tmp_path):
     first = tmp_path / "first" / "gds" / "mir_io.gds"
     assert layouts_equal(first, tmp_path / "second" / "gds" / "mir_io.gds")
     assert not layouts_equal(first, tmp_path / "wider" / "gds" / "mir_io.gds")
+
+
+def test_a_rebuild_in_the_same_folder_draws_afresh(tmp_path):
+    mirror_build(MIR_IO, tmp_path / "once")
+    mirror_build("-name mir_io -dev nfet_g5v0d10v5 -ratio {1 1 2} -grid 4x2 -dummies 2", tmp_path / "twice")
+    mirror_build(MIR_IO, tmp_path / "twice")
+    assert layouts_equal(tmp_path / "once" / "gds" / "mir_io.gds", tmp_path / "twice" / "gds" / "mir_io.gds")
 
 
 def test_mir_io_placement(tmp_path):
@@ -262,3 +311,48 @@ def test_netlist_and_lef_of_a_built_cell(tmp_path):
     lef = (tmp_path / "lef" / "c_int.lef").read_text()
     assert lef.startswith("# Generated by eis::lef")
     assert all(f"PIN {pin}" in lef for pin in ("C1", "C2", "VDD"))
+
+
+# BLOCKS
+
+BLK = ("block -name blk -ports {VDD VSS A B}; "
+       "mirror -block blk -name mir -dev nfet_g5v0d10v5 -ratio {1 1} -grid 2x2 -nets {D1 A D2 B G A S VSS}; "
+       "devices -block blk -name src -dev pfet_g5v0d10v5 -grid 3x1 -devices {{A VSS VDD 1} {B VSS VDD 1}}; "
+       "caparray -block blk -name cap -unit cap_mim_m3_1 -count 2 -centroid {L} -nets {C1 B VSS VSS}; "
+       "assemble -block blk -sensitive {B}")
+
+
+def run_magic(script, cwd, **variables):
+    environment = dict(os.environ, EIS_SCRIPT=str(script), **variables)
+    return subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "scripts/magic_run.tcl")],
+        cwd=cwd, env=environment, capture_output=True, text=True, timeout=600)
+
+
+def test_block_builds_and_reports_its_dummies(tmp_path):
+    (tmp_path / "build").mkdir()
+    code, output = run_calls(BLK, tmp_path / "build")
+    assert code == 0, output
+    assert "eis::devices: src row 0 BA-" in output
+    assert "blk has 4 dummy fingers of nfet_g5v0d10v5" in output
+    assert "blk has 3 dummy fingers of pfet_g5v0d10v5" in output
+    assert "eis::caparray: blk_cap row 0 L" in output
+
+
+def test_block_matches_its_schematic_and_is_drc_clean(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    code, output = run_calls(BLK + "; netlist blk", build)
+    assert code == 0, output
+    netlist = build / "netlist" / "blk.spice"
+    assert netlist.read_text().splitlines()[2].split() == [".subckt", "blk", "VDD", "VSS", "A", "B"]
+    report = tmp_path / "lvs.txt"
+    setup = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    subprocess.run(["netgen", "-batch", "lvs", f"{netlist} blk", f"{CASES / 'block' / 'blk.spice'} blk", str(setup),
+                    str(report)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = report.read_text()
+    assert "Netlists match uniquely." in text.splitlines() and "Property errors were found" not in text
+    result = run_magic(ROOT / "scripts/drc.tcl", tmp_path, EIS_CELL="blk")
+    drc = (build / "drc" / "blk.txt").read_text()
+    assert result.returncode == 0, drc
+    assert drc.strip().endswith("blk: 0 DRC errors")

@@ -15,8 +15,9 @@ Each proc writes its cell to build/mag and `eis::gds` writes build/gds/NAME.gds.
 |---|---|---|
 | eis::mirror | a mirror of integer ratio on a grid, common-centroid, dummy columns at the row ends | done |
 | eis::pair | two devices in pattern rows such as ABBA BAAB | done |
-| eis::caparray | MiM units in common centroid | done |
+| eis::caparray | MiM units of one or two capacitors in common centroid | done |
 | eis::ring | a closed ptap or ntap guard ring around a built cell | done |
+| eis::block, eis::devices, eis::assemble | a block of device groups and built cells, stacked in bands and routed | done |
 | eis::netlist, eis::lef | the extracted netlist and the LEF abstract of a cell | done |
 
 ### eis::mirror
@@ -58,11 +59,26 @@ The ring is built of abutted segments and corners around a cell already in build
 
     eis::caparray -name NAME -unit cap_mim_m3_1 -count N -centroid {A B} [-bottom VSS]
 
-The units are split evenly over the two capacitors and placed in two rows in common centroid (AABB over BBAA for eight units). Every bottom plate (metal 3) is joined into the `-bottom` net, which is meant for the quiet rail. The top plates of C1 (A) meet metal 4 tracks below and above the array, joined at the left, and those of C2 (B) a track between the rows, so the two top nets never cross. Both capacitors touch both array edges, so no dummy units are needed for their matching. The ports are C1 and C2 on metal 4 and the bottom net on metal 3. The proc refuses a count that does not split over two capacitors in two rows, repeated letters, other than two letters, and a unit that is not a kit MiM device with a leaf (nokit or a transistor).
+The units are split evenly over one or two capacitors and placed in two rows in common centroid (AABB over BBAA for eight units). Every bottom plate (metal 3) is joined into the `-bottom` net, which is meant for the quiet rail. The top plates of C1 (A) meet metal 4 tracks below and above the array, joined at the left, and those of C2 (B) a track between the rows, so the two top nets never cross. Both capacitors touch both array edges, so no dummy units are needed for their matching. Every port drops to metal 3 at the bottom edge, C1 and C2 at the right end and the bottom net under the first column, where a block's channel takes them. The proc refuses a count that does not split over two rows and the capacitors, repeated letters, other than one or two letters, and a unit that is not a kit MiM device with a leaf (nokit or a transistor). With `-block NAME -nets {C1 NET C2 NET VSS NET}` it builds the cell NAME_CELL and adds it to the block.
+
+### Blocks
+
+    eis::block -name NAME -ports {P1 P2 ...}
+    eis::devices -block NAME -name GROUP -dev DEVICE -grid COLUMNSxROWS -devices {{DRAIN GATE SOURCE UNITS} ...} [-dummies N]
+    eis::mirror -block NAME -name GROUP ... -nets {D1 NET ... G NET S NET}
+    eis::pair -block NAME -name GROUP ... -nets {DA NET DB NET GA NET GB NET S NET}
+    eis::caparray -block NAME -name GROUP ... -nets {C1 NET C2 NET VSS NET}
+    eis::assemble -block NAME [-bands {{GROUP ...} ...}] [-sensitive {NET ...}]
+
+A block collects groups of unit fingers and built cells and is drawn by `eis::assemble`. Each device of a group is a whole number of unit fingers with its own drain, gate and source nets, and `eis::centroid` places the fingers of the group on its grid. Slots left over take dummy fingers. `eis::mirror` and `eis::pair` add their devices as a group when they are given a block and the nets of their ports.
+
+The bands of `-bands` are stacked from the bottom. A band holds groups side by side, all of one device type and row count, or built cells side by side, which must stand on a band of devices. Every row of leaves has a dummy column at each end of every group and a channel of metal 2 tracks above it, one per net, which the leaves' metal 1 stubs reach through via1. A net that meets more than one track runs on a metal 3 trunk in the field at the right, and trunks of nets whose spans do not overlap share a column. Each port has a trunk from its lowest contact to the top edge, where it is labelled on metal 3 in port order. The tracks of the `-sensitive` nets lie nearest the leaves with a free track above each, and their trunks stand between free columns. The body rail of each row joins its trunk from the rail's right end, and the block keeps four grid steps clear at its edges for a ring.
+
+`eis::assemble` prints the dummy fingers of each device type. The schematic carries them as one dummy line a device type, every terminal on the rail, because netgen does not drop shorted devices.
 
 ### Views
 
-`eis::netlist NAME` writes the flat extracted netlist to build/netlist/NAME.spice and `eis::lef NAME` the LEF abstract to build/lef/NAME.lef, each pin on its own metal and all other metal under one obstruction per layer. `make views` copies the LEF files to views/, where they are committed and held equal to the built ones by signoff's rebuilt check. OpenROAD's read_lef reads them in tests/test_lef.py.
+`eis::netlist NAME` writes the flat extracted netlist for LVS to build/netlist/NAME.spice and `eis::lef NAME` the LEF abstract to build/lef/NAME.lef, each pin on its own metal and all other metal under one obstruction per layer. `make views` copies the LEF files to views/, where they are committed and held equal to the built ones by signoff's rebuilt check. OpenROAD's read_lef reads them in tests/test_lef.py.
 
 ### Ring-continuity check
 
@@ -84,7 +100,7 @@ cells/osc_core.spice is the block's schematic, `.subckt osc_core VDD VSS IO OUTI
 | OUTI | current output | in-phase output, I(x)/2 into the pin |
 | OUTQ | current output | quadrature output, I(y)/2 into the pin |
 
-benches/osc.sp powers the block up from a supply and control ramp and runs 80 cycles of the nominal frequency. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ) and idd_ua, and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. Until the layout exists, signoff judges the rows on the schematic.
+benches/osc.sp powers the block up from a supply and control ramp and runs 80 cycles of the nominal frequency. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ) and idd_ua, and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
 
 benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). All three post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py. `python3 -m analysis.tune_slope` compares the tune bench's slopes at tt with equation (8) and the slope factor n(I) of one nfet finger. The transistor-level studies run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`, and their results are in doc/analysis.rst.
 
@@ -95,7 +111,7 @@ On a fresh machine of the project's kind:
     make          # every layout and netlist from source, into build/
     make test     # the project's own tests, then signoff run signoff/osc.toml
 
-`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. Nothing under build/ is committed, and no GDS is.
+`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction has 565 finger instances and the merged one 113 devices, which cuts a run of the osc bench from about 60 s to about 18 s on one core with the same figures (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs numpy, scipy, pytest and klayout (the KLayout Python module) from PyPI with pip, and installs make, tcl8.6 and patch with apt-get when their commands are missing.
 
@@ -120,7 +136,7 @@ The hand analysis of the oscillator runs as code in analysis/ and is tested by `
 | cells | hand-written SPICE schematics |
 | signoff | sign-off configuration, locked limits, pending list |
 | analysis | Python analysis and checks (numpy, scipy) |
-| tools | the ring-continuity check |
+| tools | the ring-continuity check and the finger merge of extracted netlists |
 | views | committed LEF views, copies of build/lef |
 | doc | design notes, studies and the design review table |
 | tests | pytest tests; tests/cases holds inputs written here |
