@@ -260,7 +260,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - tools/merge_fingers.py now writes each device as one unit finger with mult=N m=N, which simulates exactly as the N fingers (0.0000 % at tt, sf_cold and ff_hot, nfet and pfet). The schematic still writes w=N*unit nf=N, so its figures do not model the layout's fingers. It is listed as review:finger_model and is rewritten with the schematic's next change.
      - ``python3 doc/studies/review_layout/merge_corner.py tt sf_cold`` (nf form), tests/test_merge_fingers.py, and ``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``: 42.056 kHz and 4.2833 % THD on both netlists.
    * - L2
-     - The extracted block runs at 29.67 kHz at tt and 22.49 kHz with 9.34 % THD at ff_hot, against 46.20 kHz on the schematic. Wiring on the loop's inner nodes (a1 235 fF, xi1_s 304 fF, nc2 335 fF) moves f and G together. Removing the wiring of x1, x2 and z alone from the extracted netlist raises f at tt only from 29.7 to 31.6 kHz, removing every other wiring capacitor raises it to 42.1 kHz.
+     - The extracted block runs at 29.67 kHz at tt and 22.49 kHz with 9.34 % THD at ff_hot, against 46.20 kHz on the schematic (figures of the first merged netlist; with the fingers merged as in L1 it is 29.60 kHz at tt, 22.70 kHz at ff_hot and 7.43 % THD at fs_hot). Wiring on the loop's inner nodes (a1 235 fF, xi1_s 304 fF, nc2 335 fF) moves f and G together. Removing the wiring of x1, x2 and z from the extracted netlist raises f at tt only from 29.60 to 31.49 kHz, while keeping only theirs gives 42.02 kHz.
      - high
      - Not fixed here. Rows freq_20n, tune_slope and thd_20n and the MC rows stay in signoff/pending with their extracted figures. k and the layout are set again on the extracted netlist in the next change.
      - ``signoff run signoff/osc.toml``; ``python3 doc/studies/osc_core_layout/wiring.py`` for the wiring study.

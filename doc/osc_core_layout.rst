@@ -133,6 +133,55 @@ alone is 14.86 um x 14.86 um x 84.03 aF/um2 = 18.6 fF a unit, 90 % of the
 20.5 fF that Magic gives for one unit, and the plate edges over metal 3
 make up the rest.
 
+Extracted figures
+-----------------
+
+``signoff run signoff/osc.toml`` on commit 7305a95 judged every row on the
+merged extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - limit
+   * - f at 20 nA (kHz)
+     - 29.60
+     - 42.01
+     - 22.70
+     - 41.76
+     - 22.92
+     - 30 to 70
+   * - THD at 20 nA, OUTI and OUTQ (%)
+     - 5.12, 4.41
+     - 4.71, 4.70
+     - 5.91, 5.72
+     - 4.42, 4.42
+     - 7.28, 7.43
+     - 5
+   * - tune slope, worst segment
+     - 1.021
+     - 1.022
+     - 1.014
+     - 1.022
+     - 1.013
+     - 0.9 to 1.1
+   * - idd at 20 nA (uA)
+     - 0.886
+     - 0.877
+     - 0.893
+     - 0.878
+     - 0.895
+     - 1
+
+Settling is at most 0.165 % at 2, 20 and 200 nA at every corner and
+supply pushing at most -0.64 % (sf_cold). Under mismatch at tt 25 of the 30
+samples miss the frequency window and 12 do not start.
+
 Effect on the loop
 ------------------
 
