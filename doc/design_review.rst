@@ -28,7 +28,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   the merged extracted netlist and the block faults), given only the
   requirements and the change, before it was committed. Its report is
   doc/reviews/layout_change.md and its scripts are in
-  doc/studies/review_layout. B1 to B3 were found while the layout was built.
+  doc/studies/review_layout. B1 to B4 were found while the layout was built.
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -299,3 +299,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - medium
      - eis::assemble prints the dummy count of each device type, and the schematic carries one dummy line a type.
      - ``make lvs`` and signoff's lvs on osc_core.
+   * - B4
+     - Under ``make -j2`` the LEF job opened osc_core read-only behind the netlist job's file lock, and Magic then wrote the LEF without its header, so the committed view differed from the built one.
+     - medium
+     - scripts/magic_run.tcl turns Magic's file locking off.
+     - tests/test_tiling.py::test_lef_keeps_its_header_behind_another_jobs_lock, which fails without the fix, and signoff's rebuilt check.

@@ -356,3 +356,25 @@ def test_block_matches_its_schematic_and_is_drc_clean(tmp_path):
     drc = (build / "drc" / "blk.txt").read_text()
     assert result.returncode == 0, drc
     assert drc.strip().endswith("blk: 0 DRC errors")
+
+
+def test_lef_keeps_its_header_behind_another_jobs_lock(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    code, output = run_calls(C_INT, build)
+    assert code == 0, output
+    hold = tmp_path / "hold.tcl"
+    hold.write_text(f"addpath {build / 'mag'}\nload c_int -silent\nputs HELD\nflush stdout\nafter 20000\n")
+    holder = subprocess.Popen(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(hold)],
+        cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        for line in holder.stdout:
+            if "HELD" in line:
+                break
+        code, output = run_calls("lef c_int", build)
+    finally:
+        holder.kill()
+        holder.wait()
+    assert code == 0, output
+    assert (build / "lef" / "c_int.lef").read_text().splitlines()[1] == "VERSION 5.7 ;"
