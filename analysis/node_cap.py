@@ -6,21 +6,17 @@ import re
 import sys
 from pathlib import Path
 
-VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
-
+from analysis import spice
 
 class NodeCapError(Exception):
     pass
 
 
 def value(text, line):
-    match = VALUE.match(text)
-    if not match:
+    result = spice.scaled_value(text)
+    if result is None:
         raise NodeCapError(f"unparsed value '{text}' in: {line}")
-    suffix = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * SCALE[suffix]
+    return result
 
 
 def wiring(text, nets):

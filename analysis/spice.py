@@ -7,6 +7,9 @@ import numpy as np
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+SCALED = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 # KIT
@@ -131,3 +134,12 @@ def rst_table(headings, rows):
     rule = "  ".join("=" * width for width in widths)
     line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
     return "\n".join([rule, line(cells[0]), rule] + [line(row) for row in cells[1:]] + [rule])
+
+
+def scaled_value(text):
+    """A SPICE number with its scale suffix (2.3274k, 50.2f), or None."""
+    match = SCALED.match(text)
+    if not match:
+        return None
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]

@@ -128,7 +128,7 @@ layout:node_cap. Of each figure 82.1 fF is the metal 4 over metal 3
 overlap under the four MiM top plates, 20.5 fF a unit, which Magic's tech
 file extracts at 84.03 aF/um2 beside the MiM device although the capm plate
 lies between the two metals (review finding L4,
-``sh doc/studies/review_layout/mim_unit_plates.sh``). By hand the area part
+``sh doc/studies/review_layout/mim_unit_plates.sh``). From the tech file's coefficient the area part
 alone is 14.86 um x 14.86 um x 84.03 aF/um2 = 18.6 fF a unit, 90 % of the
 20.5 fF that Magic gives for one unit, and the plate edges over metal 3
 make up the rest.

@@ -6,10 +6,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from analysis import spice  # noqa: E402
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-VALUE = re.compile(r"^(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^(\w+)=(\S+)$")
 SUMMED = ("ad", "as", "pd", "ps")
 
 
@@ -22,10 +23,10 @@ def parse_mos(words, line):
     values = {}
     for word in words[6:]:
         match = VALUE.match(word)
-        if not match:
+        number = spice.scaled_value(match.group(2)) if match else None
+        if number is None:
             raise MergeError(f"unparsed parameter '{word}' in: {line}")
-        suffix = match.group(3).lower() if match.group(3) else None
-        values[match.group(1)] = float(match.group(2)) * SCALE[suffix]
+        values[match.group(1)] = number
     for key in ("w", "l"):
         if key not in values:
             raise MergeError(f"device without {key}: {line}")
