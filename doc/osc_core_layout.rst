@@ -48,8 +48,9 @@ and z are routed as sensitive nets: nearest the leaves in every channel,
 with a free track above each and free trunk columns beside them. The ports
 leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 185.3 by 266.9 um before the ring and 51134 um2 with it
-(signoff's osc_core.area_um2), against the 20000 um2 of the stretch row
+The block is 185.3 by 266.9 um before the ring (printed by eis::assemble in
+``make build/gds/osc_core.gds``) and 50319 um2 with it (osc_core.area_um2 of
+``signoff run signoff/osc.toml`` on commit 7305a95), against the 20000 um2 of the stretch row
 core_area. Each band is as tall as its widest channel, and most of the
 width beyond the devices is the field of 63 trunk columns.
 
@@ -94,14 +95,17 @@ the schematic's form w=N*unit nf=N does not simulate like N fingers (review
 finding L1). The m form matches the fingers exactly at the device level,
 and on the block at sf_cold and 20 nA both netlists give 42.056 kHz and
 4.2833 % THD (``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``).
-A run of the osc bench takes about 18 s on one core against about 60 s for
-the flat netlist.
+``signoff sim signoff/osc.toml osc --corner tt --samples 0 --at io=20n``
+took 63.6 s on the flat netlist and 18.5 s on the first merged one (nf form,
+same 113 instances), on one core. The m form was not timed alone; the whole
+``signoff run`` spec took 693 s on two cores in the last fresh CI.
 
 Wiring on the integrating nodes
 -------------------------------
 
 ``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p z=2p``
-sums every extracted capacitor on a net.
+sums every extracted capacitor on a net. The figures below are from the
+build of commit 7305a95 (``make reduced``).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +192,8 @@ Effect on the loop
 The extracted block runs at 29.6 kHz and 5.1 % THD at tt and 20 nA, against
 46.2 kHz and 2.8 % on the schematic. ``python3
 doc/studies/osc_core_layout/wiring.py`` leaves groups of wiring capacitors
-out of the merged netlist and runs the osc bench at tt and 20 nA.
+out of the merged netlist of the same build and runs the osc bench at tt
+and 20 nA.
 
 .. list-table::
    :header-rows: 1
