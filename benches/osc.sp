@@ -1,5 +1,5 @@
 * osc bench: power-up of osc_core from a supply and control ramp, no initial conditions
-.param cycles=80
+.param cycles=60
 .param fest={2.2e12*io}
 .param ramp={2/fest}
 
@@ -21,6 +21,7 @@ let outi = i(voi)
 let outq = i(voq)
 let idd = -i(vsup)
 let io = i(vio)
-wrdata osc.txt outi outq idd io
+let gm = v(xdut.gm)
+wrdata osc.txt outi outq idd io gm vdd
 .endc
 .end

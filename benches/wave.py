@@ -12,8 +12,8 @@ WINDOW = 10                       # cycles judged for swing, settling and freque
 SWING_FLOOR = 0.05                # cycle peak to peak, in units of I_O
 HOLD = 0.95                       # last judged swing over the first
 BAND = 0.01                       # crossing hysteresis, in units of I_O
-PERIODS = 8                       # periods in the FFT window
-FEWEST_PERIODS = 4
+PERIODS = 16                      # periods in the FFT window
+FEWEST_PERIODS = 8
 GRID = 256                        # FFT points per period
 HARMONICS = 10
 TAIL = 0.2                        # share of the record averaged when nothing oscillates
@@ -51,8 +51,21 @@ def window_mean(time, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
+def window_least(time, values, start, stop):
+    """Least of `values` from `start` to `stop`, the ends interpolated."""
+    if not stop > start:
+        raise ValueError("empty window")
+    inside = values[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, values)
+    return float(min(ends.min(), inside.min(initial=np.inf)))
+
+
+def tail_window(time, share=TAIL):
+    return time[-1] - share * (time[-1] - time[0]), time[-1]
+
+
 def tail_mean(time, values, share=TAIL):
-    return window_mean(time, values, time[-1] - share * (time[-1] - time[0]), time[-1])
+    return window_mean(time, values, *tail_window(time, share))
 
 
 # CROSSINGS

@@ -10,14 +10,17 @@ import sys
 import numpy as np
 import pytest
 
-from analysis import eq6
+from scipy import constants
+
+from analysis import eq6, spice
 from benches import osc_post, wave
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "osc_post"
 SCRIPT = ROOT / "benches" / "osc_post.py"
+GAIN_CELL = CASES / "gain.spice"
 LINE = re.compile(r"^(\w+) = ([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)$")
-NAMES = ["cycles", "f_khz", "settle_pct", "thd_pct", "thd_pct", "idd_ua"]
+NAMES = ["cycles", "f_khz", "settle_pct", "thd_pct", "thd_pct", "idd_ua", "g_reg", "g_frac", "headroom"]
 
 # SYNTHETIC RECORD
 F = 44e3                          # Hz
@@ -29,6 +32,17 @@ STEP = 1 / (F * 193.7)            # not a whole fraction of the period, so peaks
 LENGTH = (CYCLES + 0.3) / F
 IDD = 0.45e-6
 DEAD = {"f_khz": 0.0, "settle_pct": 100.0, "thd_pct": [100.0, 100.0]}
+VDD = 3.3                         # V
+TEMPERATURE = 27.0                # C, SIGNOFF_TEMP of every run unless a test sets its own
+THERMAL = constants.k * (TEMPERATURE + 273.15) / constants.e
+G_MAX = 2.6                       # of tests/cases/osc_post/gain.spice
+G_FRAC = 0.62
+WINDOW_START = (CYCLES - wave.PERIODS) / F     # OUTI crosses upwards at whole periods
+
+
+@pytest.fixture(autouse=True)
+def temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", f"{TEMPERATURE:g}")
 
 
 def steps(values, first=30):
@@ -57,14 +71,24 @@ def harmonics_for(thd):
     return ((0.8 * thd, 0.7), (0.6 * thd, -1.1))
 
 
-def write_record(folder, outi, outq, time=None, idd=None, io_value=IO):
+def limit_node(fraction, supply=VDD):
+    """Voltage of gm at which XGL conducts `fraction` of its saturated current."""
+    return supply + THERMAL * np.log1p(-np.asarray(fraction, dtype=float))
+
+
+def write_record(folder, outi, outq, time=None, idd=None, io_value=IO, fraction=None, leave_out=()):
+    """The osc bench's record. `fraction` gives g_frac against time (G_FRAC
+    where not given), written as the gm voltage below a 3.3 V supply."""
     time = np.arange(0, LENGTH, STEP) if time is None else time
     if idd is None:
         idd = IDD + 0.05e-6 * np.sin(4 * np.pi * F * time)
-    columns = [time, outi(time), outq(time), idd, np.full_like(time, io_value)]
+    share = np.full_like(time, G_FRAC) if fraction is None else fraction(time)
+    columns = {"time": time, "outi": outi(time), "outq": outq(time), "idd": idd,
+               "io": np.full_like(time, io_value), "gm": limit_node(share), "vdd": np.full_like(time, VDD)}
+    columns = {name: values for name, values in columns.items() if name not in leave_out}
     path = pathlib.Path(folder) / "osc.txt"
-    lines = [" time            outi            outq            idd             io"]
-    lines += [" " + "  ".join(f"{value:.8e}" for value in row) for row in np.column_stack(columns)]
+    lines = [" " + "".join(f"{name:<16}" for name in columns).rstrip()]
+    lines += [" " + "  ".join(f"{value:.8e}" for value in row) for row in np.column_stack(list(columns.values()))]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -92,20 +116,31 @@ def parse(text):
     return {name: values if name == "thd_pct" else values[0] for name, values in figures.items()}
 
 
-def post(path):
+def post(path, schematic=GAIN_CELL):
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        status = osc_post.main([str(path)])
+        status = osc_post.main(["--schematic", str(schematic), str(path)])
     assert status == 0, err.getvalue()
     return parse(out.getvalue())
 
 
-def command(*arguments, folder=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+def command(*arguments, folder=None, schematic=GAIN_CELL, temperature=TEMPERATURE):
+    """The post script as signoff runs it. temperature None leaves SIGNOFF_TEMP
+    unset, and a string is passed as written."""
+    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_TEMP")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT,
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature if isinstance(temperature, str) else f"{temperature:g}"
+    options = ["--schematic", str(schematic)] if schematic is not None else []
+    return subprocess.run([sys.executable, str(SCRIPT), *options, *map(str, arguments)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60, check=False)
+
+
+def assert_fails(result, says="error:"):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("error:") and says in result.stderr, result.stderr
 
 
 def assert_dead(figures):
@@ -126,6 +161,9 @@ def test_clean_pair(tmp_path):
     assert figures["settle_pct"] < 0.05
     assert max(figures["thd_pct"]) < 0.05
     assert figures["idd_ua"] == pytest.approx(IDD * 1e6, rel=1e-3)
+    assert figures["g_frac"] == pytest.approx(G_FRAC, rel=1e-6)
+    assert figures["g_reg"] == pytest.approx(G_MAX * G_FRAC, rel=1e-6)
+    assert figures["headroom"] == pytest.approx(2 * (DC - AMPLITUDE) / IO, abs=1e-3)
 
 
 def test_command_reads_signoff_dir(tmp_path):
@@ -193,10 +231,15 @@ def test_solver_jitter_adds_no_cycles(tmp_path):
 
 
 def test_record_without_crossing_is_dead():
-    figures = post(CASES / "short.txt")
+    figures = post(CASES / "short_gm.txt")
     assert figures["cycles"] == 0
     assert_dead(figures)
     assert figures["idd_ua"] == pytest.approx(0.427, rel=1e-6)
+    share = 1 - math.exp(-0.02 / THERMAL)
+    assert figures["g_frac"] == pytest.approx(share, rel=1e-5)
+    assert figures["g_reg"] == pytest.approx(G_MAX * share, rel=1e-5)
+    # the tail starts at 2.4 us, where OUTQ reads 18.4 nA
+    assert figures["headroom"] == pytest.approx(1.84, rel=1e-6)
 
 
 # OSCILLATION RULE
@@ -267,13 +310,249 @@ def test_fft_window_is_whole_periods(tmp_path):
     signal = channel(time, flat(), harmonics=harmonics_for(0.02))
     crossings, _ = wave.cycles(time, signal, IO)
     thd, start, stop = wave.coherent_thd(time, signal, crossings)
-    assert (stop - start) * F == pytest.approx(wave.PERIODS, rel=1e-6)
+    assert (stop - start) * F == pytest.approx(16, rel=1e-6)
     assert thd == pytest.approx(0.02, abs=5e-4)
-    few, start, stop = wave.coherent_thd(time, signal, crossings[-6:])
-    assert (stop - start) * F == pytest.approx(5, rel=1e-6)
-    assert few == pytest.approx(0.02, abs=5e-4)
-    with pytest.raises(ValueError):
-        wave.coherent_thd(time, signal, crossings[-4:])
+    for count in (wave.FEWEST_PERIODS, wave.PERIODS - 1):
+        few, start, stop = wave.coherent_thd(time, signal, crossings[-count - 1:])
+        assert (stop - start) * F == pytest.approx(count, rel=1e-6)
+        assert few == pytest.approx(0.02, abs=5e-4)
+    with pytest.raises(ValueError, match="whole periods"):
+        wave.coherent_thd(time, signal, crossings[-wave.FEWEST_PERIODS:])
+
+
+# LOOP GAIN AND HEADROOM
+G_FRAC_LIMIT = 0.91               # so that G_max is at least 1.1 times g_reg
+HEADROOM_LIMIT = 0.125            # every state current above I_O/8
+
+
+def step(before, after, at):
+    return lambda time: np.where(time < at, before, after)
+
+
+def notch(depth, centre, width=0.04 / F, ramp=0.02 / F):
+    """Flat-bottomed dip of `depth` amperes, `width` wide at the bottom."""
+    return lambda time: -depth * np.clip((width / 2 + ramp - np.abs(time - centre)) / ramp, 0, 1)
+
+
+def dipped(envelope, delay, *dips):
+    return lambda time: channel(time, envelope, delay) + sum(dip(time) for dip in dips)
+
+
+def test_window_is_the_fft_window_of_outi(tmp_path):
+    record = wave.read_record(pair(tmp_path), osc_post.COLUMNS)
+    start, stop = osc_post.window(record)
+    assert start * F == pytest.approx(WINDOW_START * F, abs=5e-3)
+    assert (stop - start) * F == pytest.approx(wave.PERIODS, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [0.905, 0.915])
+def test_g_frac_on_either_side_of_limit(tmp_path, share):
+    figures = post(pair(tmp_path, fraction=lambda time: np.full_like(time, share)))
+    assert figures["g_frac"] == pytest.approx(share, abs=1e-5)
+    assert figures["g_reg"] == pytest.approx(G_MAX * share, abs=1e-4)
+    assert (figures["g_frac"] > G_FRAC_LIMIT) == (share > G_FRAC_LIMIT)
+
+
+def test_g_frac_is_a_time_mean(tmp_path):
+    ripple = lambda time: 0.6 + 0.25 * np.sin(4 * np.pi * F * time)
+    figures = post(pair(tmp_path, fraction=ripple))
+    assert figures["g_frac"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["g_reg"] == pytest.approx(G_MAX * 0.6, abs=3e-4)
+
+
+@pytest.mark.parametrize("offset, expected", [(-0.5, 0.6), (0.5, 0.6 - 0.3 * 0.5 / wave.PERIODS)])
+def test_g_frac_over_the_fft_window_only(tmp_path, offset, expected):
+    change = step(0.3, 0.6, WINDOW_START + offset / F)
+    figures = post(pair(tmp_path, fraction=change))
+    assert figures["g_frac"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_g_frac_follows_the_run_temperature(tmp_path, monkeypatch):
+    # the record holds gm for 27 C, read here at 85 C
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    figures = post(pair(tmp_path))
+    hot = constants.k * (85 + 273.15) / constants.e
+    assert figures["g_frac"] == pytest.approx(1 - (1 - G_FRAC) ** (THERMAL / hot), rel=1e-5)
+
+
+@pytest.mark.parametrize("share_i, share_q", [(0.40, 0.30), (0.30, 0.40)])
+def test_headroom_is_the_lower_output(tmp_path, share_i, share_q):
+    figures = post(pair(tmp_path, flat(share_i * IO), flat(share_q * IO)))
+    assert figures["headroom"] == pytest.approx(2 * (1 - 0.40), abs=1e-3)
+
+
+@pytest.mark.parametrize("share", [0.935, 0.94])
+def test_headroom_on_either_side_of_limit(tmp_path, share):
+    expected = 2 * (1 - share)
+    assert abs(expected - HEADROOM_LIMIT) > 0.004
+    figures = post(pair(tmp_path, flat(share * IO)))
+    assert figures["f_khz"] > 0
+    assert figures["headroom"] == pytest.approx(expected, abs=1e-3)
+    assert (figures["headroom"] < HEADROOM_LIMIT) == (expected < HEADROOM_LIMIT)
+
+
+# OUTI has its troughs at n + 0.75 periods and OUTQ at whole periods, where the
+# window starts, so each dip sits at a trough just outside or just inside.
+@pytest.mark.parametrize("output, centre, inside", [
+    ("outi", WINDOW_START - 0.25 / F, False),
+    ("outi", WINDOW_START + 0.75 / F, True),
+    ("outq", WINDOW_START - 1 / F, False),
+    ("outq", WINDOW_START + 1 / F, True),
+])
+def test_headroom_over_the_fft_window_only(tmp_path, output, centre, inside):
+    dip = notch(0.2 * IO, centre)
+    outi = dipped(flat(), 0.0, *([dip] if output == "outi" else []))
+    outq = dipped(flat(), 0.25 / F, *([dip] if output == "outq" else []))
+    figures = post(write_record(tmp_path, outi, outq))
+    expected = 2 * (DC - AMPLITUDE - (0.2 * IO if inside else 0)) / IO
+    assert figures["headroom"] == pytest.approx(expected, abs=1e-3)
+
+
+# On a dead record the figures are taken over the last fifth. The deeper dip
+# lies just before it on one output and the counted one just inside on the other.
+@pytest.mark.parametrize("counted", ["outi", "outq"])
+def test_dead_record_takes_the_tail(tmp_path, counted):
+    time = np.arange(0, LENGTH, STEP)
+    start = wave.tail_window(time)[0]
+    dips = {counted: notch(0.3 * IO, start + 0.5 / F)}
+    dips["outq" if counted == "outi" else "outi"] = notch(0.5 * IO, start - 0.5 / F)
+    levels = {name: (lambda time, dip=dip: DC + dip(time)) for name, dip in dips.items()}
+    change = step(0.3, 0.7, start + 0.5 / F)
+    path = write_record(tmp_path, levels["outi"], levels["outq"], time=time, fraction=change)
+    figures = post(path)
+    assert_dead(figures)
+    assert figures["headroom"] == pytest.approx(2 * (1 - 0.3), abs=1e-6)
+    expected = 0.7 - 0.4 * (0.5 / F) / (time[-1] - start)
+    assert figures["g_frac"] == pytest.approx(expected, abs=1e-4)
+    assert figures["g_reg"] == pytest.approx(G_MAX * expected, abs=3e-4)
+
+
+def test_dead_ring_takes_the_tail(tmp_path):
+    ring = lambda n: 0.6 * IO * 0.99 ** n
+    path = pair(tmp_path, ring, fraction=step(0.2, 0.5, 0.7 * LENGTH))
+    figures = post(path)
+    assert_dead(figures)
+    record = wave.read_record(path, osc_post.COLUMNS)
+    tail = record["time"] >= wave.tail_window(record["time"])[0]
+    least = 2 * np.minimum(record["outi"], record["outq"])[tail].min() / IO
+    assert figures["headroom"] == pytest.approx(least, abs=1e-3)
+    assert figures["g_frac"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_record_without_gm_fails(tmp_path):
+    assert_fails(command(write_record(tmp_path, flat(), flat(), leave_out=("gm",))), "no vector gm")
+
+
+def test_gm_far_above_the_supply_fails(tmp_path):
+    path = pair(tmp_path)
+    record = spice.read_wrdata(path)
+    lines = path.read_text().splitlines()
+    gm = record["gm"] + 30.0
+    rows = [line.split() for line in lines[1:]]
+    for row, value in zip(rows, gm):
+        row[5] = f"{value:.8e}"
+    path.write_text("\n".join([lines[0]] + [" " + "  ".join(row) for row in rows]) + "\n")
+    assert_fails(command(path), "not finite")
+
+
+# TEMPERATURE
+@pytest.mark.parametrize("celsius, millivolts", [("-40", 20.09), ("27", 25.86), ("85", 30.86)])
+def test_thermal_voltage(celsius, millivolts):
+    assert 1e3 * osc_post.thermal_voltage({"SIGNOFF_TEMP": celsius}) == pytest.approx(millivolts, abs=0.01)
+
+
+def test_missing_temperature_fails(tmp_path):
+    assert_fails(command(pair(tmp_path), temperature=None), "SIGNOFF_TEMP is not set")
+
+
+@pytest.mark.parametrize("text", ["27C", "", "nan", "inf", "-300", "twenty"])
+def test_garbled_temperature_fails(tmp_path, text):
+    assert_fails(command(pair(tmp_path), temperature=text), "SIGNOFF_TEMP")
+
+
+# G_MAX FROM THE SCHEMATIC
+def edited(folder, old, new):
+    text = GAIN_CELL.read_text()
+    assert text.count(old) == 1
+    path = pathlib.Path(folder) / "cell.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+TAIL_LINE = "XTO t TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=26 m=26"
+DIODE_LINE = "XGD gd gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=5 m=5"
+LIMIT_LINE = "XGL gm pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1"
+
+
+def test_g_max_of_the_case_cell():
+    assert osc_post.g_max(GAIN_CELL) == pytest.approx(G_MAX, rel=1e-12)
+
+
+def test_g_max_of_the_schematic():
+    text = (ROOT / "cells" / "osc_core.spice").read_text()
+    counts = {}
+    for name in ("XTO", "XGD", "XGL"):
+        found = re.findall(rf"^{name} .* mult=(\d+) m=\1\s*$", text, flags=re.MULTILINE)
+        assert len(found) == 1, name
+        counts[name] = int(found[0])
+    assert osc_post.SCHEMATIC == ROOT / "cells" / "osc_core.spice"
+    assert osc_post.g_max() == pytest.approx(counts["XTO"] / counts["XGD"] * counts["XGL"] / 2, rel=1e-12)
+
+
+def test_command_reads_the_schematic_by_default(tmp_path):
+    result = command(pair(tmp_path), schematic=None)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["g_reg"] == pytest.approx(osc_post.g_max() * G_FRAC, rel=1e-5)
+
+
+# a planted fault that changes a finger count moves G_max with it
+@pytest.mark.parametrize("old, new, expected", [
+    (TAIL_LINE, TAIL_LINE.replace("mult=26 m=26", "mult=20 m=20"), 2.0),
+    (DIODE_LINE, DIODE_LINE.replace("mult=5 m=5", "mult=4 m=4"), 3.25),
+    (LIMIT_LINE, LIMIT_LINE.replace("mult=1 m=1", "mult=2 m=2"), 5.2),
+])
+def test_g_max_follows_finger_counts(tmp_path, old, new, expected):
+    path = edited(tmp_path, old, new)
+    assert osc_post.g_max(path) == pytest.approx(expected, rel=1e-12)
+    figures = post(pair(tmp_path), schematic=path)
+    assert figures["g_reg"] == pytest.approx(expected * G_FRAC, rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (TAIL_LINE, TAIL_LINE.replace("m=26", "m=25"), "mult=N m=N"),
+    (TAIL_LINE, TAIL_LINE.replace(" m=26", ""), "mult=N m=N"),
+    (TAIL_LINE, TAIL_LINE.replace("mult=26 m=26", "m=26"), "mult=N m=N"),
+    (TAIL_LINE, TAIL_LINE.replace("mult=26 m=26", "mult=0 m=0"), "mult=N m=N"),
+    (TAIL_LINE, TAIL_LINE.replace("w=4", "w=8 nf=2"), "mult=N m=N"),
+    (TAIL_LINE, TAIL_LINE.replace("mult=26 m=26", "mult=26\n+ m=26"), "continues"),
+    (TAIL_LINE, TAIL_LINE + "\n" + TAIL_LINE, "2 lines for XTO"),
+    (TAIL_LINE, "", "0 lines for XTO in f_lp"),
+    (TAIL_LINE, TAIL_LINE.replace(" VSS VSS", " VSS"), "cannot read XTO"),
+    (LIMIT_LINE, LIMIT_LINE.replace("pfet", "nfet"), "cannot read XGL"),
+    (DIODE_LINE, DIODE_LINE.replace("w=4", "w = 4"), "cannot read XGD"),
+    (".subckt f_lp ", ".subckt f_cell ", "0 subcircuits f_lp"),
+])
+def test_broken_gain_device_fails(tmp_path, old, new, says):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(ValueError, match=re.escape(says)):
+        osc_post.g_max(path)
+    assert_fails(command(pair(tmp_path), schematic=path), says)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("gain_no_limit.spice", "0 lines for XGL in osc_core"),
+    ("gain_garbled.spice", "XTO is not written as unit fingers"),
+    ("absent.spice", "No such file"),
+])
+def test_schematic_without_gain_devices_fails(tmp_path, name, says):
+    assert_fails(command(pair(tmp_path), schematic=CASES / name), says)
+
+
+def test_schematic_option_without_path_fails():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--schematic"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60, check=False)
+    assert_fails(result, "--schematic")
 
 
 # CROSS-CHECKS
@@ -343,11 +622,14 @@ def test_frequency_against_fft_peak(tmp_path):
     ("nan_value.txt", "cannot parse"),
     ("inf_value.txt", "cannot parse"),
     ("no_io.txt", "no vector io"),
-    ("two_rows.txt", "at least 3 needed"),
-    ("time_back.txt", "time does not increase"),
-    ("time_repeated.txt", "time does not increase"),
-    ("io_zero.txt", "I_O of 0 A is not positive"),
-    ("idd_negative.txt", "supply current"),
+    ("two_rows_gm.txt", "at least 3 needed"),
+    ("time_back_gm.txt", "time does not increase"),
+    ("time_repeated_gm.txt", "time does not increase"),
+    ("io_zero_gm.txt", "I_O of 0 A is not positive"),
+    ("idd_negative_gm.txt", "supply current"),
+    ("no_gm.txt", "no vector gm"),
+    ("no_vdd.txt", "no vector vdd"),
+    ("gm_garbled.txt", "cannot parse"),
 ])
 def test_broken_record_fails(name, says):
     path = CASES / name
@@ -356,6 +638,12 @@ def test_broken_record_fails(name, says):
     assert result.returncode == 1
     assert result.stdout == ""
     assert says in result.stderr
+
+
+@pytest.mark.parametrize("name", ["short.txt", "two_rows.txt", "time_back.txt", "time_repeated.txt",
+                                  "io_zero.txt", "idd_negative.txt"])
+def test_record_of_the_old_deck_fails(name):
+    assert_fails(command(CASES / name), "no vector gm")
 
 
 def test_non_finite_sample_fails(tmp_path):
