@@ -29,7 +29,7 @@ CAP_FILES = {"low": "parameters_cap_low.spice", "high": "parameters_cap_high.spi
 CURRENTS = (2e-9, 20e-9, 200e-9)
 NOMINAL_IO = 20e-9
 VDD = 3.3
-TAIL = "XTO"                     # F output tail, G = fingers / 32
+TAIL = "XTO"                     # F output tail, G_max = fingers / 10
 TAIL_RANGE = (20, 52)
 SEEDS = tuple(range(1, 31))
 STEP_UP = 4                       # fingers, search above the drawn tail
@@ -47,7 +47,7 @@ def read_cell(path=CELL):
 
 
 def tail_fingers(text):
-    matches = re.findall(rf"^{TAIL}\s.*\bnf=(\d+)\s*$", text, flags=re.MULTILINE)
+    matches = re.findall(rf"^{TAIL}\s.*\bw=4\s+l=1\s+mult=(\d+)\s+m=\1\s*$", text, flags=re.MULTILINE)
     if len(matches) != 1:
         raise ValueError(f"expected one {TAIL} line, found {len(matches)}")
     return int(matches[0])
@@ -57,8 +57,8 @@ def with_tail(text, fingers):
     if not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"tail fingers must be a positive integer, not {fingers!r}")
     tail_fingers(text)
-    return re.sub(rf"^({TAIL}\s.*\bw=)\S+(\s+l=\S+\s+nf=)\d+[ \t]*$",
-                  lambda match: f"{match.group(1)}{4 * fingers}{match.group(2)}{fingers}",
+    return re.sub(rf"^({TAIL}\s.*\bw=4\s+l=1\s+)mult=\d+\s+m=\d+[ \t]*$",
+                  lambda match: f"{match.group(1)}mult={fingers} m={fingers}",
                   text, flags=re.MULTILINE)
 
 
@@ -329,10 +329,10 @@ def operating_point(tag, text, corner, io, seed=None):
 # against its input current, and the F lag the phase of its output against x.
 PROBES = """
 VFO a1 a1f 0
-XPX px x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
+XPX px x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=2 m=2
 VPX pxv px 0
 VPXV pxv VSS 0.6
-XPY py x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
+XPY py x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=2 m=2
 VPY pyv py 0
 VPYV pyv VSS 0.6
 """
@@ -403,9 +403,9 @@ def report_g_start(text, corners=tuple(CORNERS), currents=CURRENTS):
     design = tail_fingers(text)
     rows = []
     for (corner, io), threshold in zip(points, thresholds):
-        rows.append((corner, f"{io * 1e9:g}", f"{threshold:.1f}", f"{threshold / 32:.3f}", f"{design / threshold:.3f}"))
+        rows.append((corner, f"{io * 1e9:g}", f"{threshold:.1f}", f"{threshold / 10:.3f}", f"{design / threshold:.3f}"))
     print(f"G_start from the tail finger count at which the osc bench first oscillates (bisection, "
-          f"{design} fingers as drawn, G_F = fingers/32, G_eff = {design}/threshold)")
+          f"{design} fingers as drawn, G_max = fingers/10, G_max/G_start = {design}/threshold)")
     print(spice.rst_table(("corner", "I_O (nA)", "threshold", "G_start", "G_eff"), rows))
     effective = [design / threshold for threshold in thresholds if math.isfinite(threshold)]
     outside = len(thresholds) - len(effective)
@@ -425,7 +425,7 @@ def report_monte_carlo(text, seeds=SEEDS, io=NOMINAL_IO):
     thresholds = run_all([(g_start_point, text, "tt", io, seed) for seed in seeds])
     rows, table = [], {"b1": [], "b2": [], "x0": [], "g": []}
     for seed, point, figures, threshold in zip(seeds, points, benches, thresholds):
-        values = offsets(point, nominal, design / 32)
+        values = offsets(point, nominal, design / 10)
         gain = design / threshold if math.isfinite(threshold) else float("nan")
         for name in ("b1", "b2", "x0"):
             table[name].append(values[name])

@@ -16,13 +16,13 @@ def text():
 
 # NETLIST
 def test_tail_as_drawn(text):
-    assert osc_core.tail_fingers(text) == 34
+    assert osc_core.tail_fingers(text) == 26
 
 
 def test_tail_rewritten(text):
     changed = osc_core.with_tail(text, 25)
     assert osc_core.tail_fingers(changed) == 25
-    assert "XTO t nt VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=25" in changed
+    assert "XTO t TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=25 m=25" in changed
     assert changed.count("\n") == text.count("\n")
 
 
