@@ -24,6 +24,11 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   and the change. It ran after the change had been committed. Its report
   is doc/reviews/f_bias_change.md and its scripts are in
   doc/studies/review_f_bias.
+- AR1 to AR5 come from the review of the amplitude loop in the plan, which
+  had only the requirements and the plan. The rows give what the regulated
+  osc_core as built does about each.
+- B5 to B9 were found while the regulated loop was built at transistor
+  level, in the runs that the rows name.
 - L1 to L6 come from the review of the osc_core layout change (eis::assemble,
   the merged extracted netlist and the block faults), given only the
   requirements and the change, before it was committed. Its report is
@@ -304,3 +309,54 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - medium
      - scripts/magic_run.tcl turns Magic's file locking off.
      - tests/test_tiling.py::test_lef_keeps_its_header_behind_another_jobs_lock, which fails without the fix, and signoff's rebuilt check.
+
+   * - AR1
+     - From power-up the detector reads about four times A_ref while its low-passes lag, the integral path winds c down to -3.6 to -4.8, the oscillation dies and settling takes 45 to 58 cycles.
+     - high
+     - Partly taken. The detector rectifies a copy of F's output, so there is no dc-removing low-pass to lag, but it still reads F saturated while the servo brings z to x after power-up. LA limits the detector's sum to I(GD) against a reference of 2/5 I(GD), so gc rises at most 1.5 times as fast as it falls, not 1.0 times as the plan asks. With the limit at 1.0 times (LA at 2 I(GD), R at I(GD), the detector scaled to balance) the rectified peaks are compressed, the loop settles near a saturated F, THD at 20 nA reaches 7.1 % at ss_cold and 8.9 % at sf_cold, and sf_cold at 2 nA latches. Not met as written, listed as review:ar1_discharge_limit.
+     - ``python3 doc/studies/regulated_build/runs.py corners final`` (15 of 15 points oscillate, slowest 1 % settling at 37 of 79 cycles, ss_cold 2 nA) against ``... corners limit_1x`` (14 of 15). The model's power-up runs: doc/studies/amp_loop.rst.
+   * - AR2
+     - A clamp on the integral state conducts exp(s c_i) of its current at the settled point and holds the amplitude 15 to 52 % below A_ref.
+     - medium
+     - Taken. G_max is made by the control branch itself (XGL in series with XGE). The clamp on gc is a comparator (EC against KS) whose pull-up KD sits at a negative gate-source voltage below its level, so it conducts only junction leakage at the settled point.
+     - doc/studies/slow_node_leakage (``python3 doc/studies/slow_node_leakage/leak.py --vgc 2.822 --vz 0.255``): 2.8 pA into gc from everything but the designed drivers at ff, 85 C, 2 nA, against a reference of about 170 pA.
+   * - AR3
+     - A reference four times too large settles at G = 1.38 to 1.71 in the model with 9 to 12 % THD on OUTI, and the plan assumed it rests at G_max.
+     - low
+     - Fault aref_four_times planted (XR 2 to 8 fingers, schematic and layout). On the schematic the full-wave reading of F cannot reach the raised reference, so the loop rests at its clamp (g_frac 1.0) with OUTI THD of 37 % at tt and 26 to 45 % at the other corners, and the entry says so.
+     - The [[fault]] aref_four_times in ``signoff run signoff/osc.toml`` (spec:thd_20n).
+   * - AR4
+     - Off-state channel leakage of a 2 to 4 um nfet on c or z at ff, 85 C, 2 nA takes the whole budget (4.4 to 8.7 pA against 1.7 and 0.9 pA).
+     - medium
+     - Taken. No device on gc or z is meant to be off: the clamps KD and ZD sit at negative gate-source voltages, and the detector, reference and servo devices carry their designed currents.
+     - ``python3 doc/studies/slow_node_leakage/leak.py --vgc 2.822 --vz 0.255``: with the designed drivers taken out, 2.8 pA flows into gc and 0.14 pA into z. With them turned off instead of taken out (an upper bound that counts their off-state channels) 69 and 3.4 pA. The drivers' own junctions were not separated.
+   * - AR5
+     - G_max(1 + e) just above 1 starts but cannot settle in a 60-cycle bench.
+     - medium
+     - G_max = 2.6 at tt from the cell's ratio (XTO 26 fingers over XGD 5, XGL one pfet finger). The F cell divides its slope by 1 + z, and z follows the dc of x, so an integrator offset b2 of +0.5 needs 1.5 times the G (run g8 of the build, B9).
+     - The mismatch rows at tt on the schematic: 7 of 30 samples outside the frequency window (``signoff sim signoff/osc.toml osc --corner tt --schematic``), and 5 of 30 with ``python3 doc/studies/regulated_build/runs.py mc final``, whose decks draw the same seeds in another order. Open as spec:freq_20n_mc and review:g_eff_spread. The 30 seeds at ss_cold and fs_hot are not run yet.
+   * - B5
+     - With G_max 2.6 and the F output into b1 from a fixed 2 I_O source, F saturated after power-up sinks up to 2.6 I_O from b1, b1 collapses, x stops and y runs away; the block locks with 1.4 to 29 uA of supply current.
+     - high
+     - XTA1 and XTB1 add half the F tail to the a1 and b1 sources, which keeps both near 3/2 I_O at any G.
+     - ``python3 doc/studies/regulated_build/runs.py corners no_tail_halves``: 6 of 15 points oscillate, against 15 of 15 for ``corners final``.
+   * - B6
+     - A large y after power-up at G_max starves a1; M5 then pulls the F tail node t to VSS and M6 pulls b1 down with it, so both integrator inputs sit near zero and the loop latches.
+     - high
+     - XKA1 and XKB1, followers on the x clamp's bias, hold a1 and b1 above about I_O/32.
+     - ``runs.py corners no_ab_catch``: sf_cold at 2 nA latches with 4.5 uA of supply current, 14 of 15 points oscillate.
+   * - B7
+     - Fixed I_O/2 biases on the servo's input diodes: their mismatch is fixed in I_O while the rectified halves shrink with G, so a sample whose servo offset reads as amplitude winds G to zero and stays dead.
+     - high
+     - The servo inputs carry the rectified halves alone.
+     - ``runs.py mc servo_bias``: 11 of 30 seeds at tt oscillate, against 25 of 30 for ``runs.py mc final``.
+   * - B8
+     - The F cell takes its stage biases from I(z). z starts at zero current after power-up, F is then unbiased and the servo has no drive. An earlier step of the build stayed dead this way on one seed at tt.
+     - medium
+     - A comparator clamp (ZC against the ZP stack, ZD follower) lifts z below I(z) = I_O/4 and is off above it.
+     - On the committed schematic the clamp changes no count: ``runs.py mc no_z_clamp`` gives 25 of 30, as ``mc final`` does. It is kept for the start-up argument, with no run that shows it needed now.
+   * - B9
+     - The loop's small-signal gain is G/(1 + z), and z follows the dc of x, which is the second integrator's offset b2. A sample with a large positive b2 needs G above a low G_max and sits at its clamp without starting.
+     - high
+     - G_max 2.6, as the plan has it.
+     - ``runs.py mc gmax_1p8`` gives 26 of 30 oscillating but 6 of 30 outside the frequency window, against 5 of 30 for ``mc final``, so at tt the two are alike. Open with spec:freq_20n_mc and review:integrator_mismatch.

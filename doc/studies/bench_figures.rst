@@ -66,11 +66,11 @@ We ran::
 
     python3 doc/studies/bench_figures/compare.py
 
-on cells/osc_core.spice with sha256 8795781e2eab (N_TO = 18, N_GD = 5 and
-N_GL = 1, so G_max = 1.8), at tt, 27 C, 3.3 V and 20 nA, for the bench's
-60 cycles. The loop settled at 43.39 kHz with a spread of 0.09 % and THD of
-1.80 % (OUTI) and 1.84 % (OUTQ). Over the window from 983.59 to 1352.36 us
-the mean drop across XGL was 32.26 mV.
+on cells/osc_core.spice with sha256 5e3cfba18846 (N_TO = 26, N_GD = 5 and
+N_GL = 1, so G_max = 2.6), at tt, 27 C, 3.3 V and 20 nA, for the bench's
+60 cycles. The loop settled at 42.79 kHz with a spread of 0.09 % and THD of
+1.61 % (OUTI) and 1.52 % (OUTQ). Over the window from 970.13 to 1344.05 us
+the mean drop across XGL was 19.27 mV.
 
 .. list-table::
    :header-rows: 1
@@ -82,28 +82,28 @@ the mean drop across XGL was 32.26 mV.
      - difference
    * - g_frac
      - I(XGL)/(N_GL I_O/2)
-     - 0.7126
-     - 0.6284
-     - +0.0842
+     - 0.5252
+     - 0.4590
+     - +0.0663
    * - g_frac
      - I(XGL)/I(probe)
-     - 0.7126
-     - 0.6628
-     - +0.0498
+     - 0.5252
+     - 0.4841
+     - +0.0411
    * - g_reg
      - I(XTO)/I_O
-     - 1.2826
-     - 1.0071
-     - +0.2755
+     - 1.3656
+     - 0.9723
+     - +0.3932
    * - headroom
      - least of 2 I(VOI)/I_O
-     - 0.3799
-     - 0.5719
-     - -0.1920
+     - 0.4902
+     - 0.7028
+     - -0.2126
    * - headroom
      - least of 2 I(VOQ)/I_O
-     - 0.3799
-     - 0.3799
+     - 0.4902
+     - 0.4902
      - 0.0000
 
 Headroom agrees with the rawfile to the printed digits. Its least lies on
@@ -141,14 +141,18 @@ that multiply:
        - 0.8769
        - 0.9791
 
-  In the loop this puts the post script's g_frac 7.5 % above I(XGL) over the
+  In the loop this puts the post script's g_frac 8.5 % above I(XGL) over the
   probe's current.
 * The probe on pb carries 0.9481 of N_GL I_O/2, so XGL's saturated current
   is 5.2 % below the value that G_max assumes.
-* I(XTO) is 0.8904 of (N_TO/N_GD) I(XGL), 11 % below the mirror ratio.
+* I(XTO) is 0.8148 of (N_TO/N_GD) I(XGL), 19 % below the mirror ratio. Most
+  of this is the proportional path, which takes its share from the control
+  diode XGD after XGL has counted it.
 
-Together they put g_reg 27 % above I(XTO)/I_O and g_frac 13 % above
-I(XGL)/(N_GL I_O/2). In this cell the bench's g_reg and g_frac are
+Together they put g_reg 40 % above I(XTO)/I_O and g_frac 14 % above
+I(XGL)/(N_GL I_O/2). The true regulated gain at tt, 20 nA is 0.97: the
+loop's lags lower the G that it needs to about 1, as the analysis of
+equation (6) with lag predicts. In this cell the bench's g_reg and g_frac are
 therefore upper estimates of the tail's gain and of XGL's share of its
 saturated current.
 
@@ -158,6 +162,8 @@ Not run
 * Other corners, currents and mismatch samples with the device currents.
   The script takes --corner and --io, and only tt at 20 nA was run.
 * The extracted netlist. The comparison simulates the schematic only.
-* Later versions of cells/osc_core.spice. The cell was being changed while
-  this study ran, and the figures above belong to the version named by its
-  hash.
+* Later versions of cells/osc_core.spice. The figures above belong to the
+  version named by its hash.
+* A bench figure that reads the true tail. Until one exists the bench's
+  g_reg is an upper estimate, listed in signoff/pending as
+  review:g_reg_measure.
