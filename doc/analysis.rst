@@ -19,8 +19,139 @@ the method and what was not computed:
 - doc/analysis/f_cell.rst: the F cell, its ratio and sigma(G).
 - doc/c_int.rst: the MiM array against a hand calculation.
 
-The revised loop at transistor level
-------------------------------------
+The regulated loop at transistor level
+--------------------------------------
+
+cells/osc_core.spice now regulates G instead of relying on its value. The
+F cell's tail XTO copies a control branch: XGL, one pfet finger on pb,
+limits the branch to I_O/2, and the exponential pfet XGE, driven from the
+slow node gc, sets it below that, so G = G_max e^c/(1 + e^c) with
+G_max = (26/5)/2 = 2.6 from the cell's ratio. gc sits on its own 2 pF MiM
+array with the bottom plate on VSS, so after power-up it starts at the
+high-G end and its clamp brings it to c of about ln 4. F drives both
+integrator inputs (M5 into a1, M6 into b1), so G leaves no dc term in the
+loop, and XTA1 and XTB1 add half the tail to both sources so that a1 and b1
+stay near 3/2 I_O at any G.
+
+A copy pair (M5S, M6S on the tail XTS) feeds the servo and the detector.
+Each output is compared with half the copy tail (H5, H6); the pfet diodes
+P5 and P6 take the surplus, which is F rectified into its two halves, and
+the followers KF5 and KF6 take the deficit, which keeps r5 and r6 near
+their crossover.
+
+- Offset servo: P6 and P5 copies into the servo integrator's inputs, so z
+  moves until F has zero mean, at about 1/38 per radian at G = 1.1. It
+  replaces the low-pass of x.
+- Detector and integral path: D5 and D6 (three fingers each) source the
+  full-wave sum into gc through the limit LA (I(GD)), and XR sinks the
+  reference 2/5 I(GD).
+- Proportional path: KF5 and KF6 carry the same full-wave sum into NK, and
+  NKO takes half of it from the control diode, so G drops at once with the
+  amplitude. The gd node's pole smooths the ripple at 2 f.
+- Clamps: a comparator on gc (EC against KS, follower KD), a comparator on z
+  (ZC against the ZP stack, follower ZD) and the catches KA1 and KB1 on a1
+  and b1. Each follower sits at a negative gate-source voltage in normal
+  operation.
+
+Every rate is a ratio of currents referred to I_O through I(GD), so it
+scales with G as well. The reasons for the catches, the tail halves and the
+bias-free servo inputs are rows B5 to B9 of doc/design_review.rst.
+
+Detector choice. The behavioural model of the loop as built
+(analysis/amp_loop.py, doc/studies/amp_loop.rst) was run with the
+rectifier and with the plan's quadrature detector and PI filter. Neither
+passes the plan's grid: 278 and 273 of 1620 kick and power-up runs fail
+(``python3 doc/studies/amp_loop/grid.py``), 44 and 40 of the 128 extremes
+(``python3 -m analysis.amp_loop --extremes --detector both --summary``).
+We built the rectifier because it reads u, which the servo makes dc-free
+up to its own offset, while the quadrature detector reads x and y, so its
+amplitude moves +70 / -27 % with x0 = +-0.4 in the model, and because a
+class-A squarer has to subtract a dc many times larger than A² with
+mismatched copies. The model's nominal case settles to 1 % in 27 periods
+from power-up with THD of 1.35 / 0.54 %.
+
+Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
+--corner C --schematic``, and the tune and supply benches):
+
+========  ========  ==========  ===========  ==========  =====  ======  ========
+corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
+========  ========  ==========  ===========  ==========  =====  ======  ========
+tt        2         4.37        1.81 / 3.50  0.07        1.54   0.59    0.30
+tt        20        42.79       1.51 / 1.61  0.08        1.37   0.53    0.49
+tt        200       431.3       1.96 / 2.17  0.02        1.44   0.56    0.54
+ss_cold   2         6.28        1.77 / 1.94  0.02        1.66   0.64    0.33
+ss_cold   20        61.67       2.16 / 2.34  0.13        1.51   0.58    0.50
+ss_cold   200       625.2       2.58 / 2.90  0.15        1.60   0.61    0.53
+ff_hot    2         3.17        2.74 / 4.30  1.15        1.46   0.56    0.23
+ff_hot    20        31.73       0.96 / 1.53  0.28        1.29   0.50    0.45
+ff_hot    200       320.5       1.72 / 1.76  0.16        1.36   0.52    0.51
+sf_cold   2         6.24        1.88 / 2.15  0.19        1.73   0.67    0.31
+sf_cold   20        61.25       2.37 / 2.49  0.25        1.57   0.60    0.47
+sf_cold   200       620.9       2.79 / 3.06  0.25        1.65   0.63    0.51
+fs_hot    2         3.24        1.87 / 3.84  3.17        1.38   0.53    0.24
+fs_hot    20        31.99       0.97 / 1.40  0.68        1.23   0.47    0.46
+fs_hot    200       322.7       1.69 / 1.69  0.35        1.31   0.50    0.52
+========  ========  ==========  ===========  ==========  =====  ======  ========
+
+- Every binding row is met on the schematic at the five corners: freq_20n
+  (31.73 to 61.67 kHz), settle at 2, 20 and 200 nA (at most 3.17 %),
+  thd_20n (at most 2.49 %), idd_20n (0.848 to 0.863 uA), tune_slope (0.989
+  to 1.017) and supply_pushing (at most +0.39 %). freq_20n at ff_hot has
+  5.8 % margin.
+- The bench's g_reg reads the tail through XGL's triode drop and overstates
+  it: at tt, 20 nA the tail is 0.97 I_O against 1.37 printed
+  (``python3 doc/studies/bench_figures/compare.py``, doc/studies/bench_figures.rst).
+  The regulated gain of 0.97 lies just below the G of about 1 that
+  equation (6) needs without lag, which is what the loop's lags predict.
+  g_frac stays at or below 0.67 at every corner and current, under the
+  0.91 of AR5.
+- The slowest power-up settles to 1 % after 37 of 79 cycles (ss_cold,
+  2 nA, ``python3 doc/studies/regulated_build/runs.py corners final``). At
+  ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
+  ones, and fs_hot at 2 nA settles to 1 % at cycle 34, so its 16-cycle FFT
+  window starts before it has settled to 1 % (its settle figure is 3.2 %).
+- Stretch rows on the schematic: THD at 20 nA is at most 2.49 %, above the
+  2 % stretch at ss_cold and sf_cold, and 1 nA settles at every corner
+  (at most 4.8 %, fs_hot).
+
+Mismatch at tt, 20 nA, 30 seeds: 23 samples fall inside the frequency
+window with ``signoff sim`` and 25 with ``runs.py mc final`` (the same seeds
+drawn in another order); the others die or clip. The failing samples have
+large integrator offsets: the F cell divides its slope by 1 + z, and z
+follows the dc of x, which is b2 (B9), and a large y offset clips a state
+at its clamp. freq_20n_mc, settle_20n_mc and thd_20n_mc stay open.
+
+Supply current at tt, 20 nA in oscillation, by device (a transient with the
+device currents saved): the new parts draw 3.5 I_O (tail halves 1.64,
+rectifier 0.72, servo integrator 0.51, control branch 0.23, z clamp 0.14,
+control clamp 0.09, detector 0.09, servo copies 0.06). They replace the
+low-pass of x (about 0.7), the nco stack (0.5), M6's return to VDD (about
+1.06), the old tail reference (1.0) and 1 I_O of the a1 and b1 sources. The
+block draws 42.7 I_O at tt (0.854 uA) and 43.1 I_O at its worst corner
+(sf_cold, 0.863 uA), under the 45 I_O aimed at.
+
+Leakage into the slow nodes at ff, 85 C, 2 nA with the loop opened
+(``python3 doc/studies/slow_node_leakage/leak.py --vgc 2.822 --vz 0.255``,
+the voltages taken from the osc bench there): with the designed drivers
+taken out, 2.8 pA flows into gc and 0.14 pA into z. The reference on gc is
+about 170 pA there, so the leakage moves the balance by about 1.7 %. With
+the drivers turned off instead, which counts their off-state channels, the
+figures are 69 and 3.4 pA; their own junctions were not separated.
+
+Faults on the schematic (``python3 doc/studies/regulated_build/runs.py
+corners fault_g_below_one``, ``fault_aref_four_times`` and
+``fault_half_capacitor``): G_max cut to 0.6 starts at none of the 15
+points; the reference four times too large leaves OUTI THD of 26 to 46 %
+at 20 nA, with the loop at its clamp; C1 halved gives 75.5 kHz at ss_cold
+and 74.7 kHz at sf_cold and stays inside the window at tt, ff_hot and
+fs_hot.
+
+The revised loop before regulation
+----------------------------------
+
+The figures of this section belong to the unregulated schematic that the
+regulated loop replaced (commit c6872c5).
+
 
 cells/osc_core.spice builds the revised loop: two lossless integrators, the
 damping 2x fed back from a copy of x, and an F cell whose input is

@@ -64,6 +64,11 @@ VARIANTS = {
                  mult("n", 2, 5, "XR gc gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5"),
                  mult("p", 3, 8, "XD5 gc r5 la VDD sky130_fd_pr__pfet_g5v0d10v5"),
                  mult("p", 3, 8, "XD6 gc r6 la VDD sky130_fd_pr__pfet_g5v0d10v5")],
+    # the planted faults, on the schematic alone
+    "fault_g_below_one": [mult("n", 26, 6, "XTO t TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5")],
+    "fault_aref_four_times": [mult("n", 2, 8, "XR gc gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5")],
+    "fault_half_capacitor": [("XC1_3 x1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66\n"
+                              "XC1_4 x1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66\n", "")],
 }
 
 
