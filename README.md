@@ -100,11 +100,15 @@ cells/osc_core.spice is the block's schematic, `.subckt osc_core VDD VSS IO OUTI
 | OUTI | current output | in-phase output, I(x)/2 into the pin |
 | OUTQ | current output | quadrature output, I(y)/2 into the pin |
 
-layout/osc_core.tcl draws the block whole from the library (doc/osc_core_layout.rst): seven bands of device groups and capacitor arrays, ringed with ptap, DRC and LVS clean with the ports in the order above. The schematic's two dummy lines carry the layout's dummy fingers.
+The block regulates its own loop gain. The F cell's tail copies a control branch whose exponential device is driven from a slow node gc on its own 2 pF capacitor, limited to G_max = 2.6 by the cell's ratio. A copy of F's output is rectified into two halves: their difference drives an offset servo that sets F's reference z, and their sum charges gc against a reference that is a ratio of I_O, with a proportional path into the control diode beside it. doc/analysis.rst describes the loop, its figures at the five corners and what stays open.
 
-benches/osc.sp powers the block up from a supply and control ramp and runs 80 cycles of the nominal frequency. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ) and idd_ua, and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
+layout/osc_core.tcl draws the block whole from the library (doc/osc_core_layout.rst), ringed with ptap, DRC and LVS clean with the ports in the order above. The schematic's two dummy lines carry the layout's dummy fingers. Every kit device in cells/ is written as the extracted netlist writes it, one unit finger with `mult=N m=N`, and `python3 -m analysis.branch_currents` holds the schematic's dc branch currents against the extracted netlist within 1 %, with and without ngbehavior=hsa.
 
-benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). All three post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py. `python3 -m analysis.tune_slope` compares the tune bench's slopes at tt with equation (8) and the slope factor n(I) of one nfet finger. The transistor-level studies run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`, and their results are in doc/analysis.rst.
+benches/osc.sp powers the block up from a supply and control ramp and runs 60 cycles of the nominal frequency. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ, over the last 16 periods), idd_ua, g_reg, g_frac and headroom (doc/studies/bench_figures.rst), and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
+
+benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). All three post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py.
+
+The behavioural model of the regulated loop runs as `python3 -m analysis.amp_loop` (doc/studies/amp_loop.rst). `python3 doc/studies/regulated_build/runs.py corners|mc VARIANT` runs the osc bench on the schematic, or on the variants that the design review compares it with, at the five corners and three currents or over the 30 seeds at tt. `python3 -m analysis.tune_slope` compares the tune bench's slopes at tt with equation (8) and the slope factor n(I) of one nfet finger. The studies of the unregulated loop run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`.
 
 ## Build and test
 
