@@ -352,6 +352,25 @@ cell and the servo behave with z at zero current, which the model takes as
 u held at -1. That point must be checked at transistor level before either
 detector is chosen on this evidence.
 
+The circuit against the model
+-----------------------------
+
+The transistor-level loop differs from the model's nominal case in three
+ways, which the model's keywords can follow but which the grid above does
+not use:
+
+- The limit is 2.5 times R (LA carries I(GD) against R of 2/5 I(GD)), not 2.
+- The proportional path takes half the full-wave sum from the control
+  diode, so it scales G by a factor that falls with the amplitude instead
+  of adding kp eps to c.
+- The clamp on gc sits near c = ln 4 (g_frac 0.8), not at 1.0.
+
+At transistor level the F cell with z at zero current is not merely held
+at u = -1: its stage biases come from I(z), so F is unbiased and the servo
+gets no drive at all (review row B8 of doc/design_review.rst). The
+schematic has a start-up clamp on z for this.
+
+
 What was not run
 ----------------
 
