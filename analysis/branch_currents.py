@@ -26,7 +26,7 @@ IO = osc_core.NOMINAL_IO
 RELATIVE = 0.01
 FLOOR = 1e-3 * IO                 # A, 20 pA at 20 nA
 VOLTAGE = 1e-3                    # V
-CYCLES = 20                       # nominal cycles of the osc bench
+CYCLES = 60                       # nominal cycles of the osc bench
 JUDGED = 5                        # last whole cycles of OUTI
 WORKERS = 3
 BEHAVIOR = "set ngbehavior=hsa"

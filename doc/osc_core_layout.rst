@@ -2,17 +2,20 @@ osc_core layout
 ===============
 
 The oscillator core is drawn whole by layout/osc_core.tcl from the
-library's groups: eis::devices for the loops, cascodes and bias stacks,
-eis::mirror for the pfet sources and the F cell's mirror, eis::pair for the
-F cell's two ratio stages and eis::caparray for the three capacitors. It is
-ringed by ``eis::ring -cell osc_core -type ptap``. Every device of the
-schematic is a whole number of 4/1 nfet or 8/1 pfet unit fingers, so the
-schematic and the layout agree by construction.
+library's groups: eis::devices for the loops, cascodes, bias stacks and the
+amplitude control, eis::mirror for the pfet sources and the F cell's
+mirror, eis::pair for the F cell's two ratio stages and eis::caparray for
+the four capacitors. It is ringed by ``eis::ring -cell osc_core -type
+ptap``. Every device of the schematic is a whole number of 4/1 nfet or 8/1
+pfet unit fingers, so the schematic and the layout agree by construction.
+The series stacks of the control clamp (EC1 to EC4) and of the z start-up
+clamp (ZP1 to ZP4) are drawn as one-finger devices with chained nets. The
+placement is a plain one, and the floorplan is to be reworked.
 
 Floorplan
 ---------
 
-eis::assemble stacks seven bands, bottom first.
+eis::assemble stacks nine bands, bottom first.
 
 .. list-table::
    :header-rows: 1
@@ -21,38 +24,57 @@ eis::assemble stacks seven bands, bottom first.
      - groups
      - rows
    * - 1
-     - F tails (TA, TB, NZ) and the F output pair with its tail (TO, NT, M5, M6)
+     - F tails (TA, TB, NZ), the output pair and the copy pair with their
+       tails (TO, M5, M6, TS, M5S, M6S), and the control group: the control
+       diode GD with HN, TH, FS and R, the proportional path (NK, NKO), the
+       servo input diodes (MSA, MSB) and KS, KD of the control clamp
      - 2 nfet
    * - 2
-     - cascodes of the low-pass and of both integrators
-     - 2 nfet
-   * - 3
-     - pfet sources from pb, 41 fingers in one row
-     - 1 pfet
-   * - 4
-     - charge mirrors, the F cell's pz mirror and the pfet cascodes
+     - rectifier and detector (HP, H5, H6, P5, P6, FA, FB, KF5, KF6, Q5,
+       Q6, LA, D5, D6) and gain control (GL, GE, EC1 to EC4)
      - 2 pfet
-   * - 5
-     - F bias stacks, the low-pass loop and both integrator loops
-     - 3 nfet
-   * - 6
-     - input and cascode bias, F stages A and B, clamps, state copies
+   * - 3
+     - C_C (4 units, gc)
+     - MiM
+   * - 4
+     - cascodes of the servo and of both integrators
      - 2 nfet
+   * - 5
+     - pfet sources from pb, 36 fingers in one row
+     - 1 pfet
+   * - 6
+     - cascode bias and charge mirrors with the tail-half sources (TP, TA1,
+       TB1), the z start-up stack ZP1 to ZP4, the F cell's pz mirror and the
+       pfet cascodes
+     - 2 pfet
    * - 7
-     - C_L (4 units, z) and C1, C2 (4 units each, x1 and x2, common centroid)
+     - F bias stacks, the first integrator's loop, the servo loop with the
+       start-up clamp ZC, ZD, and the second integrator's loop
+     - 3 nfet
+   * - 8
+     - input and cascode bias, F stages A and B, state clamps with KA1 and
+       KB1, state copies
+     - 2 nfet
+   * - 9
+     - C_Z (4 units, z) and C1, C2 (4 units each, x1 and x2, common centroid)
      - MiM
 
-Groups that touch x1, x2 or z stand at the right end of their band, next to
-the trunk field. The MiM bottom plates join VSS, the quiet rail, and x1, x2
-and z are routed as sensitive nets: nearest the leaves in every channel,
-with a free track above each and free trunk columns beside them. The ports
-leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
+The top capacitor band is the widest band and sets where the trunk field
+begins. A third array there would move the field about 42 um to the right
+and lengthen every x1, x2 and z track, so C_C stands on the two control
+bands at the bottom instead. Every device on gc lies in bands 1 and 2, and
+the gc trunk does not cross the array. Groups that touch x1, x2, z or gc
+stand at the right end of their band, next to the trunk field, and the servo
+loop sits between the two integrator loops, which keeps the z tracks short
+without moving x1 and x2 away from the field. The MiM bottom plates join
+VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
+ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 185.3 by 266.9 um before the ring (printed by eis::assemble in
-``make build/gds/osc_core.gds``) and 50319 um2 with it (osc_core.area_um2 of
-``signoff run signoff/osc.toml`` on commit 7305a95), against the 20000 um2 of the stretch row
-core_area. Each band is as tall as its widest channel, and most of the
-width beyond the devices is the field of 63 trunk columns.
+The block is 188.16 by 356.64 um before the ring (printed by eis::assemble
+in ``make build/gds/osc_core.gds``) and 68155 um2 with it (osc_core.area_um2
+of ``signoff run signoff/osc.toml --only drc,lvs,pex,lef,rebuilt``),
+against 185.28 by 266.88 um and 50319 um2 for the block without the
+amplitude loop.
 
 Checks
 ------
@@ -67,81 +89,104 @@ Checks
      - 0 errors
      - ``make drc``, and signoff's drc (KLayout and Magic)
    * - LVS with sizes and ports
-     - unique match, no property errors, 125 devices and 5 ports
+     - unique match, no property errors, 153 devices after netgen's
+       parallel merge; signoff counts 165 devices and 5 ports in port order
      - ``make lvs``, and signoff's lvs with osc_core/port_order
    * - ring
-     - closed ptap ring (tap, li, metal 1) around 565 devices
+     - closed ptap ring (tap, li, metal 1) around 632 devices
      - ``make ring``
    * - LEF
-     - five pins, every other metal under OBS
-     - signoff's lef, and OpenROAD's read_lef in tests/test_lef.py
+     - five pins, every other metal under OBS, views/osc_core.lef equal to
+       the built one
+     - signoff's lef and rebuilt, after ``make views``
 
-The layout builds from source in 2.9 s (``make build/gds/osc_core.gds``,
-which also writes the LVS netlist and the LEF), DRC and LVS take 2.9 s
-together and ``make reduced`` 4.9 s, on one core.
+``make -j3 gds drc lvs reduced ring`` passes, and ``signoff run
+signoff/osc.toml --only drc,lvs,pex,lef,rebuilt`` passes all five checks.
+The layout builds from source in 4.0 s (``make build/gds/osc_core.gds``,
+which also writes the LVS netlist and the LEF), DRC and LVS take 3.0 s
+together and ``make reduced`` 5.1 s, each on one core.
 
-The schematic carries the layout's 65 nfet and 14 pfet dummy fingers as two
-lines, every terminal on the rail, because netgen keeps shorted devices.
+The schematic carries the layout's 72 nfet and 27 pfet dummy fingers, as
+printed by eis::assemble, on two lines with every terminal on the rail,
+because netgen keeps shorted devices.
 
 Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 565 finger
-instances merged by tools/merge_fingers.py into 113 devices. Each device is
-written as one unit finger with ``mult=N m=N``. The kit takes the model bin
-and the narrow-width term of its vth shift from an instance's total w, so
-the schematic's form w=N*unit nf=N does not simulate like N fingers (review
-finding L1). The m form matches the fingers exactly at the device level,
-and on the block at sf_cold and 20 nA both netlists give 42.056 kHz and
-4.2833 % THD (``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``).
-``signoff sim signoff/osc.toml osc --corner tt --samples 0 --at io=20n``
-took 63.6 s on the flat netlist and 18.5 s on the first merged one (nf form,
-same 113 instances), on one core. The m form was not timed alone; the whole
-``signoff run`` spec took 693 s on two cores in the last fresh CI.
+from ``signoff extract signoff/extract.toml osc_core``, with the 632 finger
+instances merged by tools/merge_fingers.py into 149 devices (``make
+reduced``). Each device is written as one unit finger with ``mult=N m=N``.
+The kit takes the model bin and the narrow-width term of its vth shift from
+an instance's total w, so a form of w=N*unit nf=N does not simulate like N
+fingers (review finding L1). signoff names the extracted nets after the
+schematic, and the control nets keep their names gm, gc and gd, which the
+osc bench probes.
+
+``python3 -m analysis.branch_currents`` holds the schematic against this
+netlist at its dc point (tt, 27 C, 20 nA). All 149 device groups, the
+three terminal currents and 92 net voltages agree within the tool's limits,
+the worst group by 0.054 % (KF5). The same run's transient, which runs the
+schematic alone, stops with "OUTI does not oscillate over its last 5
+cycles", and the committed schematic of 9d03962 stops the same way.
+
+The comparison of flat and merged netlists and the bench timings on them
+were made on the block without the amplitude loop (565 fingers, 113
+devices) and have not been rerun on this layout.
 
 Wiring on the integrating nodes
 -------------------------------
 
-``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p z=2p``
-sums every extracted capacitor on a net. The figures below are from the
-build of commit 7305a95 (``make reduced``).
+``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p
+z=2p gc=2p`` sums every extracted capacitor on a net after ``make
+reduced``. The earlier figures are from the same commands on the previous
+layout script with its own schematic (commit c6872c5).
 
 .. list-table::
    :header-rows: 1
 
    * - net
-     - wiring
+     - earlier layout
+     - this layout
      - of C
      - without the MiM plate overlap
    * - x1
      - 230.7 fF
+     - 230.5 fF
      - 11.5 %
-     - 148.6 fF, 7.4 %
+     - 148.4 fF, 7.4 %
    * - x2
      - 223.8 fF
+     - 223.4 fF
      - 11.2 %
-     - 141.7 fF, 7.1 %
+     - 141.3 fF, 7.1 %
    * - z
      - 207.5 fF
-     - 10.4 %
-     - 125.4 fF, 6.3 %
+     - 200.1 fF
+     - 10.0 %
+     - 118.0 fF, 5.9 %
+   * - gc
+     - (no such net)
+     - 169.2 fF
+     - 8.5 %
+     - 87.1 fF, 4.4 %
 
-All three are over the 10 % of C that the plan allows and stay open as
-layout:node_cap. Of each figure 82.1 fF is the metal 4 over metal 3
-overlap under the four MiM top plates, 20.5 fF a unit, which Magic's tech
-file extracts at 84.03 aF/um2 beside the MiM device although the capm plate
-lies between the two metals (review finding L4,
-``sh doc/studies/review_layout/mim_unit_plates.sh``). From the tech file's coefficient the area part
-alone is 14.86 um x 14.86 um x 84.03 aF/um2 = 18.6 fF a unit, 90 % of the
-20.5 fF that Magic gives for one unit, and the plate edges over metal 3
-make up the rest.
+None of the three integrating nodes gained wiring, and x1, x2 and z are
+still over the 10 % of C that the plan allows, so layout:node_cap stays
+open. Of each figure 82.1 fF is the metal 4 over metal 3 overlap under the
+four MiM top plates, 20.52 fF a unit from Magic's extraction of the leaf
+alone (``sh doc/studies/review_layout/mim_unit_plates.sh``), which Magic's
+tech file extracts beside the MiM device although the capm plate lies
+between the two metals (review finding L4). From the tech file's
+coefficient the area part alone is 14.86 um x 14.86 um x 84.03 aF/um2 =
+18.6 fF a unit, and the plate edges over metal 3 make up the rest.
 
-Extracted figures
------------------
+Extracted figures of the earlier block
+--------------------------------------
 
-``signoff run signoff/osc.toml`` on commit 7305a95 judged every row on the
-merged extracted netlist.
+The figures below are from ``signoff run signoff/osc.toml`` on commit
+7305a95, the block without the amplitude loop. They were not rerun on this
+layout, and no bench of the spec has been run on its extracted netlist yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,18 +227,19 @@ merged extracted netlist.
      - 0.895
      - 1
 
-Settling is at most 0.165 % at 2, 20 and 200 nA at every corner and
-supply pushing at most -0.64 % (sf_cold). Under mismatch at tt 25 of the 30
-samples miss the frequency window and 12 do not start.
+Settling was at most 0.165 % at 2, 20 and 200 nA at every corner and supply
+pushing at most -0.64 % (sf_cold). Under mismatch at tt 25 of the 30
+samples missed the frequency window and 12 did not start.
 
-Effect on the loop
-------------------
+Effect on the loop in the earlier block
+---------------------------------------
 
-The extracted block runs at 29.6 kHz and 5.1 % THD at tt and 20 nA, against
-46.2 kHz and 2.8 % on the schematic. ``python3
-doc/studies/osc_core_layout/wiring.py`` leaves groups of wiring capacitors
-out of the merged netlist of the same build and runs the osc bench at tt
-and 20 nA.
+The earlier extracted block ran at 29.6 kHz and 5.1 % THD at tt and 20 nA,
+against 46.2 kHz and 2.8 % on its schematic. ``python3
+doc/studies/osc_core_layout/wiring.py`` left groups of wiring capacitors
+out of the merged netlist of the same build and ran the osc bench at tt and
+20 nA. The study has not been rerun on this layout, and its low-pass group
+selects nets named ``xlp_``, which the servo (``xs_``) no longer has.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +275,7 @@ and 20 nA.
      - 31.05
      - 7.55, 7.15
 
-The integrating nodes cost about 8 % of f. Most of the drop comes from the
-wiring on the loop's inner nodes, and it moves f and the effective G
-together: the F cell's wiring lag is what starts the loop at tt, and the
-bias nets' wiring lowers THD. No single group explains the drop, so k and
-the F ratio are set again on the extracted netlist, and the channel
-lengths are cut, in the next change.
+In that block the integrating nodes cost about 8 % of f. Most of the drop
+came from the wiring on the loop's inner nodes, and it moved f and the
+effective G together. The amplitude loop now sets G, and how much of the
+drop it takes up has not been measured on this layout.
