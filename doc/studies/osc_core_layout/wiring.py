@@ -24,7 +24,7 @@ VARIANTS = {
     "without_integrator_inner": without(lambda net: net.startswith(("xi1_", "xi2_"))),
     "without_inputs": without(lambda net: net in ("a1", "b1", "a2", "b2")),
     "without_f_cell": without(lambda net: net.startswith("xf_")),
-    "without_low_pass": without(lambda net: net.startswith("xlp_")),
+    "without_servo": without(lambda net: net.startswith("xs_")),
     "without_bias": without(lambda net: net in BIAS or net.startswith("xk")),
 }
 
