@@ -29,6 +29,12 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   osc_core as built does about each.
 - B5 to B9 were found while the regulated loop was built at transistor
   level, in the runs that the rows name.
+- AL1 to AL6 come from the review of the amplitude loop change (the
+  regulated schematic, its bench figures and its layout), given only the
+  requirements and the change. It ran after the schematic had been
+  committed (commit 9d03962) and before the pending list was rewritten. Its
+  report is doc/reviews/amp_loop_change.md and its scripts are in
+  doc/studies/review_amp_loop. It simulated the schematic only.
 - L1 to L6 come from the review of the osc_core layout change (eis::assemble,
   the merged extracted netlist and the block faults), given only the
   requirements and the change, before it was committed. Its report is
@@ -310,6 +316,36 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - scripts/magic_run.tcl turns Magic's file locking off.
      - tests/test_tiling.py::test_lef_keeps_its_header_behind_another_jobs_lock, which fails without the fix, and signoff's rebuilt check.
 
+   * - AL1
+     - The settled amplitude follows the detector's mismatch. At tt, 20 nA, 7 of 30 seeds fall outside the frequency window (5 do not start), the oscillating samples swing 0.42 to 2.74 times nominal, and the worst THD is 40 % (seed 4). XR and the H, HN and HP chain set the reference with one to five fingers, where the model asks for sigma(delta) near 0.008.
+     - high
+     - None in this change. The reference chain is outside the oscillating loop and can take area, which belongs with the mismatch work on the integrators' offsets.
+     - ``python3 doc/studies/review_amp_loop/samples.py --corner tt``. Open as spec:freq_20n_mc, spec:thd_20n_mc and review:detector_offset.
+   * - AL2
+     - A dc latch with both states far above their bias: ss_cold seed 19 draws 15.3 uA at 20 nA with x1 at 0.811 V, x2 at 1.029 V and no oscillation. signoff's sample runs show the same at ss_cold seeds 13 and 19, sf_cold seed 19 and fs_hot seed 13. Every clamp in the cell acts from below.
+     - high
+     - None yet. How the block enters the state was not found.
+     - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19``. Open as review:high_state_latch.
+   * - AL3
+     - The loop locks into a clipped cycle with G below its maximum: tt seed 9 runs at 30.2 kHz with 22 % and 38 % THD and headroom 0.014 after 120 cycles, at 0.46 of G_max. The rectifier reads F's output, which saturates, so a clipping state does not raise the reading.
+     - high
+     - None yet.
+     - ``python3 doc/studies/review_amp_loop/probe.py --corner tt --seed 9 --cycles 120 --envelope``. Open as review:clipped_cycle.
+   * - AL4
+     - g_reg and g_frac do not read the tail: 1.366 printed against 0.973 at tt, 20 nA, 0.94 to 2.20 times the tail over 30 seeds, and seed 10 prints g_frac 0.993 at 0.61 of G_max. XNKO takes 19.5 to 37 % of XGE's current, and XGL does not follow 1 - exp(-V/U_T).
+     - medium
+     - None yet; the bench's figures are upper estimates and say so in doc/studies/bench_figures.rst. The AR5 check on g_frac is therefore not made by them.
+     - ``python3 doc/studies/bench_figures/compare.py`` and the review's probe.py. Open as review:g_reg_measure.
+   * - AL5
+     - 60 nominal cycles are 38 to 41 real ones at ff_hot and fs_hot. Power-up settles to 1 % only at cycle 30 (ff_hot, 2 nA), 34 (fs_hot, 2 nA) and 37 (ss_cold, 2 nA), so with the 16-cycle FFT window about 53 real cycles, near 80 nominal ones, are needed. settle_pct at fs_hot, 2 nA is 3.17 % in the bench and 0.08 % at 120 cycles.
+     - medium
+     - Not taken in this change, so the rows are judged on 60 cycles. Listed as review:cycle_count.
+     - ``python3 doc/studies/review_amp_loop/corners.py --cycles 120``.
+   * - AL6
+     - 8 of 30 tt samples draw more than 1 uA at 20 nA (up to 1.291 uA, 64.6 I_O). There is no mismatch row for the supply current.
+     - low
+     - None; the worst-sample recount belongs with the mismatch work.
+     - ``python3 doc/studies/review_amp_loop/samples.py --corner tt``.
    * - AR1
      - From power-up the detector reads about four times A_ref while its low-passes lag, the integral path winds c down to -3.6 to -4.8, the oscillation dies and settling takes 45 to 58 cycles.
      - high
