@@ -184,7 +184,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - A sample at G_eff - 2.5 sigma needs many more cycles than the bench runs.
      - medium
      - Cycle count set from G_eff - 2.5 sigma(G) plus the FFT window.
-     - Measured sigma(G_eff) is 20.7 % about a mean of 1.184, so G_eff - 2.5 sigma = 0.57 does not oscillate at any cycle count. The bench keeps 80 cycles (``cycles`` is printed). Open as review:cycle_count.
+     - Measured sigma(G_eff) is 20.7 % about a mean of 1.184, so G_eff - 2.5 sigma = 0.57 does not oscillate at any cycle count. With the amplitude loop the count is set from power-up settling instead: the bench runs 60 nominal cycles and prints its count, which AL5 shows is short at the hot corners. Open as review:cycle_count.
    * - RL5
      - The headroom figures of a two-high pfet stack and a stacked nfet gate cannot both hold in 3.0 V.
      - low
@@ -268,8 +268,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - L1
      - A device written w=N*unit nf=N does not simulate like N unit fingers, because the kit's model takes the bin and the narrow-width term of the vth shift from the total w. Eight merged 4/1 nfet fingers carry 6.3 % less current than eight fingers at tt and 15.5 % less at sf_cold, eight 8/1 pfet fingers 34 % less at tt. The first merged netlist gave 5.67 % THD at sf_cold where the flat one gives 4.28 %.
      - high
-     - tools/merge_fingers.py now writes each device as one unit finger with mult=N m=N, which simulates exactly as the N fingers (0.0000 % at tt, sf_cold and ff_hot, nfet and pfet). The schematic still writes w=N*unit nf=N, so its figures do not model the layout's fingers. It is listed as review:finger_model and is rewritten with the schematic's next change.
-     - ``python3 doc/studies/review_layout/merge_corner.py tt sf_cold`` (nf form), tests/test_merge_fingers.py, and ``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``: 42.056 kHz and 4.2833 % THD on both netlists.
+     - tools/merge_fingers.py now writes each device as one unit finger with mult=N m=N, which simulates exactly as the N fingers (0.0000 % at tt, sf_cold and ff_hot, nfet and pfet). The schematic now writes every kit device in the same form, and its dc branch currents match the extracted netlist's without parasitics within 1 % (worst group 0.054 % on the regulated layout), with and without ngbehavior=hsa.
+     - ``python3 -m analysis.branch_currents`` and tests/test_branch_currents.py, ``python3 doc/studies/review_layout/merge_corner.py tt sf_cold`` (nf form), tests/test_merge_fingers.py, and ``sh doc/studies/review_layout/flat_vs_merged.sh sf_cold``: 42.056 kHz and 4.2833 % THD on both netlists.
    * - L2
      - The extracted block runs at 29.67 kHz at tt and 22.49 kHz with 9.34 % THD at ff_hot, against 46.20 kHz on the schematic (figures of the first merged netlist; with the fingers merged as in L1 it is 29.60 kHz at tt, 22.70 kHz at ff_hot and 7.43 % THD at fs_hot). Wiring on the loop's inner nodes (a1 235 fF, xi1_s 304 fF, nc2 335 fF) moves f and G together. Removing the wiring of x1, x2 and z from the extracted netlist raises f at tt only from 29.60 to 31.49 kHz, while keeping only theirs gives 42.02 kHz.
      - high
