@@ -138,6 +138,19 @@ about 170 pA there, so the leakage moves the balance by about 1.7 %. With
 the drivers turned off instead, which counts their off-state channels, the
 figures are 69 and 3.4 pA; their own junctions were not separated.
 
+On the extracted netlist the block does not work. ``python3
+doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
+extraction as signoff simulates it) oscillates at 1 of 15 points, and at
+tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and
+a1 and b1 sit at their catches. Without any wiring capacitance
+(``corners extracted_all``) it runs like the schematic at tt, ff_hot and
+fs_hot (41.96, 31.21 and 31.32 kHz at 20 nA) but still latches at ss_cold,
+2 nA and at sf_cold at every current, so the latch of review row AL2 lies
+close to the cold corners' operating point and the drawn devices' junctions
+are enough to cross it. Taking the wiring off one group of nets at a time
+(``extracted_agc``, ``_loop``, ``_servo``, ``_states``) restores no corner on its
+own in our runs at 20 nA.
+
 Faults on the schematic (``python3 doc/studies/regulated_build/runs.py
 corners fault_g_below_one``, ``fault_aref_four_times`` and
 ``fault_half_capacitor``): G_max cut to 0.6 starts at none of the 15

@@ -72,7 +72,37 @@ VARIANTS = {
 }
 
 
+# WIRING GROUPS
+# Extracted runs drop the wiring capacitors that touch one group of nets.
+AGC = {"r5", "r6", "sa", "sb", "nk", "gd", "la", "hp", "fk", "fq", "kn", "zk", "gm", "gc", "tp",
+       "k1_ct", "xf_ts", "ec1", "ec2", "ec3", "zp1", "zp2", "zp3"}
+GROUPS = {
+    "none": lambda net: False,
+    "all": lambda net: True,
+    "agc": lambda net: net in AGC,
+    "loop": lambda net: net.startswith(("xf_", "xi1_", "xi2_")) or net in ("a1", "b1", "a2", "b2"),
+    "servo": lambda net: net.startswith("xs_") or net == "z",
+    "states": lambda net: net in ("x1", "x2"),
+}
+
+
+def extracted(group):
+    path = ROOT / "build/reduced/osc_core.spice"
+    if not path.exists():
+        raise SystemExit(f"error: {path} is missing, run make reduced")
+    drop = GROUPS[group]
+    kept = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and (drop(words[1]) or drop(words[2])):
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def variant(name):
+    if name.startswith("extracted_"):
+        return extracted(name[len("extracted_"):])
     text = (ROOT / "cells/osc_core.spice").read_text()
     for old, new in VARIANTS[name]:
         if text.count(old) != 1:
@@ -161,7 +191,9 @@ def one(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=("corners", "mc"))
-    parser.add_argument("variant", choices=sorted(VARIANTS))
+    parser.add_argument("variant", choices=sorted(VARIANTS) + [f"extracted_{group}" for group in GROUPS],
+                        help="a schematic variant, or extracted_GROUP: build/reduced/osc_core.spice "
+                             "without the wiring capacitors on GROUP's nets")
     parser.add_argument("--cycles", type=int, default=60)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
