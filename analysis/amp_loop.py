@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 from scipy.special import expit
 
 from analysis import spice
+from benches import wave
 
 # SOLVER
 # The clamps, the rectifier and the limits make the right-hand side
@@ -287,45 +288,16 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def rising_crossings(time, signal, band=BAND):
-    """Interpolated times and left indices of the rising zero crossings. A
-    crossing counts only once the signal has been below -band since the last
-    one, so that ripple on a dead state adds no cycles."""
-    candidates = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    below = np.maximum.accumulate(np.where(signal < -band, np.arange(signal.size), -1))
-    kept = []
-    for index in candidates:
-        if below[index] > (kept[-1] if kept else -1):
-            kept.append(index)
-    index = np.array(kept, dtype=int)
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), index
-
-
-def vertex(time, signal, index):
-    """Extreme of the parabola through a sample and its neighbours."""
-    if index == 0 or index == signal.size - 1:
-        return signal[index]
-    t0, t1, t2 = time[index - 1:index + 2]
-    y0, y1, y2 = signal[index - 1:index + 2]
-    if (y1 - y0) * (y1 - y2) <= 0:
-        return y1
-    slope = (y1 - y0) / (t1 - t0)
-    curve = ((y2 - y1) / (t2 - t1) - slope) / (t2 - t0)
-    peak = 0.5 * (t0 + t1) - slope / (2 * curve)
-    return y0 + slope * (peak - t0) + curve * (peak - t0) * (peak - t1)
-
-
 def cycles(time, signal):
     """Rising crossings about the mean over the last half of the record, and
     the peak to peak of every whole cycle between them."""
     centred = signal - window_mean(time, signal, 0.5 * (time[0] + time[-1]), time[-1])
-    crossings, index = rising_crossings(time, centred)
+    crossings, index = wave.rising_crossings(time, centred, BAND)
     swings = []
     for first, last in zip(index[:-1] + 1, index[1:] + 1):
         segment = centred[first:last]
-        high = vertex(time, centred, first + int(np.argmax(segment)))
-        low = vertex(time, centred, first + int(np.argmin(segment)))
+        high = wave.vertex(time, centred, first + int(np.argmax(segment)))
+        low = wave.vertex(time, centred, first + int(np.argmin(segment)))
         swings.append(high - low)
     return crossings, np.array(swings)
 
