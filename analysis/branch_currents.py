@@ -2,7 +2,6 @@ import argparse
 import collections
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -265,20 +264,8 @@ def run_deck(folder, deck, behavior=True, timeout=1800):
     deck = deck.replace(".control\n", ".control\nif $?ngbehavior\necho behavior $ngbehavior\n"
                         "else\necho behavior none\nend\n", 1)
 
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    (folder / ".spiceinit").write_text("\n".join(init) + "\nset num_threads=1\n")
-    (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=timeout, check=False)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if spice.ERROR.match(line)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: {errors[:3] or result.returncode}")
+    folder = spice.run_deck(folder, deck, timeout=timeout, init="\n".join(init))
+    log = (folder / "ngspice.log").read_text()
     expected = "behavior hsa" if behavior else "behavior none"
     if expected not in (line.strip() for line in log.splitlines()):
         raise RuntimeError(f"{folder}: the log does not say '{expected}'")

@@ -37,12 +37,13 @@ def spice_init(root=None):
 # RUNNER
 # One folder and one thread per run. A deck that ngspice rejects, or whose
 # log holds an error line, raises, so a failed run never reads as a result.
-def run_deck(folder, deck, timeout=600):
+def run_deck(folder, deck, timeout=600, init=None):
+    """init: the .spiceinit text, the kit's spinit where not given."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    (folder / ".spiceinit").write_text(spice_init() + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text((spice_init() if init is None else init) + "\nset num_threads=1\n")
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
