@@ -159,7 +159,12 @@ XC1_4 x1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XK1 VDD VSS x1 k1_ct pb pcas clamp
 * KA1 and KB1 hold a1 and b1 above about I_O/32. A diode driven to zero
 * current would let M5 or M6 pull the F tail, and with it the other diode, to VSS.
-XKA1 VDD k1_ct a1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XKA1 kap k1_ct a1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+* KAP and KAM return what KA1 supplies into b1. A caught a1 stands for a
+* negative input of the x integrator, so x must fall, but with b1 dragged to
+* its own catch through the F tail both inputs stall and x and y run away.
+XKAP kap kap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XKAM b1 kap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XKB1 VDD k1_ct b1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 
 * SECOND INTEGRATOR, y
@@ -226,6 +231,16 @@ XZP3 zp3 pb zp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZP4 zk pb zp3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZC zk z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XZD VDD zk z VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+* ceiling on z: ZY copies I(z)/2 against the I_O of ZR, and ZH takes the
+* excess once I(z) passes 2 I_O, which ZM and ZN turn into a sink on z. A
+* fall of I_O leaves z holding the old bias, which starves the F cell's
+* cascodes and reverses the servo.
+XZY zh z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZR zh pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
+XZH zh zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XZM zm zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XZN zm zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL z zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XCZ_1 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_2 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_3 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -257,6 +272,23 @@ XEC4 kn gc ec3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XKS kn iob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XKD VDD kn gc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 
+* GAIN FLOOR
+* LC, a replica of GE from VDD, sources into kl against the I_O/8 of the LS
+* stack, so kl falls once I(GE) drops below about I_O/8 (G at most 0.65, less
+* the share of NKO), and the follower LP pulls gc down through the I_O/2
+* limit LL. Above that kl sits near VDD and LP at a negative gate-source
+* voltage. Every other current that lowers gc is a ratio of I(GD), so without
+* the floor a fall of the supply or of I_O that turns GE off leaves G at zero
+* for good. LC reads gc rather than a copy of I(GD): at ff 85 C and 2 nA the
+* off current of a gd copy alone passes the threshold while GD carries nothing.
+XLC kl gc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XLS1 ls1 iob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XLS2 ls2 iob ls1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XLS3 ls3 iob ls2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XLS4 kl iob ls3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XLP lp kl gc VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XLL lp iob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+
 * PROPORTIONAL PATH
 * KF5 and KF6 together carry the full-wave rectified F, and NKO takes half
 * of it from the control diode, so G drops at once with the amplitude. The gd
@@ -271,6 +303,6 @@ XOQ OUTQ x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * DUMMIES
 * The layout's dummy fingers, every terminal on their rail. eis::assemble prints
 * their count, which these lines must follow.
-XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=72 m=72
-XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=27 m=27
+XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=71 m=71
+XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=31 m=31
 .ends osc_core

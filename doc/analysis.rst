@@ -57,6 +57,46 @@ Every rate is a ratio of currents referred to I_O through I(GD), so it
 scales with G as well. The reasons for the catches, the tail halves and the
 bias-free servo inputs are rows B5 to B9 of doc/design_review.rst.
 
+Three guards keep the loop out of dc states that it could not leave on its
+own once the supply or I_O moves while it runs:
+
+- Gain floor. LC, a one-finger replica of GE from VDD, is compared with the
+  I_O/8 of a four-high nfet stack on iob. Once I(GE) falls below about
+  I_O/8, kl falls and the pfet follower LP pulls gc down through the I_O/2
+  limit LL. Without it gc, held on its array to VSS, stays where it was
+  when the supply falls or I_O drops, GE turns off, and every current that
+  could lower gc again (XR, D5 and D6 through LA) is a ratio of I(GD), so G
+  rests at zero. The replica reads gc directly because at ff 85 C and 2 nA
+  the off current of a gd copy alone passes the threshold while GD carries
+  nothing.
+- Ceiling on z. ZY copies I(z)/2 against the I_O of ZR, and once I(z)
+  passes 2 I_O the excess runs through ZH, ZM and ZN into the sink ZL on z.
+  After a fast fall of I_O, z keeps the charge of the old bias, the F
+  cell's cascodes cannot carry it, and the servo then drives z the wrong way.
+- Catch return. KA1's drain current returns into b1 through KAP and KAM. A
+  caught a1 stands for a negative input of the x integrator, but the F tail
+  drags b1 to its own catch, both inputs stall and x and y run away (review
+  row AL2's latch, reached at sf_cold, 2 nA and 3.6 V after any small change
+  of the loads on pb or gd in our runs).
+
+In normal running none of the three acts. At tt, 20 nA kl sits 18 mV below
+VDD with LP off, zm at 0.11 V against 0.57 V on iob, and KAP's gate 0.28 V
+closer to VDD than pb, which puts KA1 near 4 pA (``probe.py`` below on the
+osc bench's run folder). Together they draw about 0.63 I_O at 20 nA (the
+LS stack I_O/8 and ZY's I(z)/2 of about I_O/2), which is the 13.8 nA that
+idd_20n rose by at tt (0.868 against 0.854 uA).
+
+benches/recover.sp runs the block normally for 60 cycles and then moves its
+supply or I_O (five events, listed in the deck), or powers it up in 1 us,
+and benches/recover_post.py prints the whole OUTI cycles after the event and
+the spread of the last 10 swings of both outputs. The rows recover_settle
+and recover_cycles of signoff/osc.toml hold them to row 3's 5 % over at
+least 120 cycles. On the schematic (``signoff sim signoff/osc.toml recover
+--schematic``) all 25 points settle, at most 0.19 % (sf_cold, supply from
+3.6 to 3.0 V in 1 ms), with 151 to 338 cycles after the event.
+``python3 doc/studies/recover/probe.py RUN_FOLDER`` reruns one such run with
+the inner nets saved and prints them.
+
 Detector choice. The behavioural model of the loop as built
 (analysis/amp_loop.py, doc/studies/amp_loop.rst) was run with the
 rectifier and with the plan's quadrature detector and PI filter. Neither
@@ -76,47 +116,49 @@ Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
 ========  ========  ==========  ===========  ==========  =====  ======  ========
-tt        2         4.37        1.81 / 3.50  0.07        1.54   0.59    0.30
-tt        20        42.79       1.51 / 1.61  0.08        1.37   0.53    0.49
-tt        200       431.3       1.96 / 2.17  0.02        1.44   0.56    0.54
-ss_cold   2         6.28        1.77 / 1.94  0.02        1.66   0.64    0.33
-ss_cold   20        61.67       2.16 / 2.34  0.13        1.51   0.58    0.50
-ss_cold   200       625.2       2.58 / 2.90  0.15        1.60   0.61    0.53
-ff_hot    2         3.17        2.74 / 4.30  1.15        1.46   0.56    0.23
-ff_hot    20        31.73       0.96 / 1.53  0.28        1.29   0.50    0.45
-ff_hot    200       320.5       1.72 / 1.76  0.16        1.36   0.52    0.51
-sf_cold   2         6.24        1.88 / 2.15  0.19        1.73   0.67    0.31
-sf_cold   20        61.25       2.37 / 2.49  0.25        1.57   0.60    0.47
-sf_cold   200       620.9       2.79 / 3.06  0.25        1.65   0.63    0.51
-fs_hot    2         3.24        1.87 / 3.84  3.17        1.38   0.53    0.24
-fs_hot    20        31.99       0.97 / 1.40  0.68        1.23   0.47    0.46
-fs_hot    200       322.7       1.69 / 1.69  0.35        1.31   0.50    0.52
+tt        2         4.34        1.14 / 2.37  0.10        1.48   0.57    0.35
+tt        20        42.74       1.54 / 1.67  0.08        1.36   0.52    0.50
+tt        200       431.1       1.96 / 2.16  0.04        1.44   0.56    0.53
+ss_cold   2         6.24        1.47 / 1.63  0.12        1.61   0.62    0.38
+ss_cold   20        61.62       2.21 / 2.34  0.11        1.51   0.58    0.50
+ss_cold   200       624.8       2.58 / 2.89  0.11        1.60   0.61    0.53
+ff_hot    2         3.04        3.12 / 8.11  0.17        1.22   0.47    0.56
+ff_hot    20        31.58       1.25 / 2.14  0.24        1.27   0.49    0.48
+ff_hot    200       320.2       1.76 / 1.78  0.20        1.36   0.52    0.51
+sf_cold   2         6.20        1.70 / 1.72  0.16        1.68   0.65    0.35
+sf_cold   20        61.18       2.43 / 2.48  0.17        1.56   0.60    0.48
+sf_cold   200       620.2       2.78 / 3.05  0.10        1.65   0.63    0.51
+fs_hot    2         3.18        0.68 / 2.02  2.20        1.28   0.49    0.34
+fs_hot    20        31.94       1.08 / 1.62  0.67        1.23   0.47    0.48
+fs_hot    200       322.4       1.70 / 1.74  0.36        1.31   0.50    0.52
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 
 - Every binding row is met on the schematic at the five corners: freq_20n
-  (31.73 to 61.67 kHz), settle at 2, 20 and 200 nA (at most 3.17 %),
-  thd_20n (at most 2.49 %), idd_20n (0.848 to 0.863 uA), tune_slope (0.989
-  to 1.017) and supply_pushing (at most +0.39 %). freq_20n at ff_hot has
-  5.8 % margin.
+  (31.58 to 61.62 kHz), settle at 2, 20 and 200 nA (at most 2.20 %),
+  thd_20n (at most 2.48 %), idd_20n (0.860 to 0.876 uA), tune_slope (0.993
+  to 1.027) and supply_pushing (at most +0.40 %). freq_20n at ff_hot has
+  5.3 % margin. OUTQ's THD at ff_hot, 2 nA is 8.1 %, which no row bounds.
 - The bench's g_reg reads the tail through XGL's triode drop and overstates
   it: at tt, 20 nA the tail is 0.97 I_O against 1.37 printed
   (``python3 doc/studies/bench_figures/compare.py``, doc/studies/bench_figures.rst).
   The regulated gain of 0.97 lies just below the G of about 1 that
   equation (6) needs without lag, which is what the loop's lags predict.
-  g_frac stays at or below 0.67 at every corner and current, under the
+  g_frac stays at or below 0.65 at every corner and current, under the
   0.91 of AR5.
-- The slowest power-up settles to 1 % after 37 of 79 cycles (ss_cold,
-  2 nA, ``python3 doc/studies/regulated_build/runs.py corners final``). At
-  ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
-  ones, and fs_hot at 2 nA settles to 1 % at cycle 34, so its 16-cycle FFT
-  window starts before it has settled to 1 % (its settle figure is 3.2 %).
-- Stretch rows on the schematic: THD at 20 nA is at most 2.49 %, above the
+- The slowest power-up of the schematic before the guards settled to 1 %
+  after 37 of 79 cycles (ss_cold, 2 nA, ``python3
+  doc/studies/regulated_build/runs.py corners final``), which was not rerun.
+  At ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
+  ones, so at fs_hot, 2 nA its 16-cycle FFT window starts before the block
+  has settled to 1 % (its settle figure is 2.2 %).
+- Stretch rows on the schematic: THD at 20 nA is at most 2.48 %, above the
   2 % stretch at ss_cold and sf_cold, and 1 nA settles at every corner
-  (at most 4.8 %, fs_hot).
+  (at most 4.04 %, fs_hot).
 
-Mismatch at tt, 20 nA, 30 seeds: 23 samples fall inside the frequency
-window with ``signoff sim`` and 25 with ``runs.py mc final`` (the same seeds
-drawn in another order); the others die or clip. The failing samples have
+Mismatch at tt, 20 nA, 30 seeds (``signoff sim signoff/osc.toml osc
+--schematic``): 25 samples fall inside the frequency window, 25 settle
+within 5 % and 39 of 56 THD values are at most 5 %; the others die or clip.
+Before the guards the same run gave 23, 23 and 33 of 55. The failing samples have
 large integrator offsets: the F cell divides its slope by 1 + z, and z
 follows the dc of x, which is b2 (B9), and a large y offset clips a state
 at its clamp. freq_20n_mc, settle_20n_mc and thd_20n_mc stay open.
@@ -127,8 +169,9 @@ rectifier 0.72, servo integrator 0.51, control branch 0.23, z clamp 0.14,
 control clamp 0.09, detector 0.09, servo copies 0.06). They replace the
 low-pass of x (about 0.7), the nco stack (0.5), M6's return to VDD (about
 1.06), the old tail reference (1.0) and 1 I_O of the a1 and b1 sources. The
-block draws 42.7 I_O at tt (0.854 uA) and 43.1 I_O at its worst corner
-(sf_cold, 0.863 uA), under the 45 I_O aimed at.
+block drew 42.7 I_O at tt (0.854 uA) before the guards were added, and
+draws 43.4 I_O (0.868 uA) with them and 43.8 I_O at its worst corner
+(sf_cold, 0.876 uA), under the 45 I_O aimed at.
 
 Leakage into the slow nodes at ff, 85 C, 2 nA with the loop opened
 (``python3 doc/studies/slow_node_leakage/leak.py --vgc 2.822 --vz 0.255``,

@@ -40,6 +40,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   requirements and the change, before it was committed. Its report is
   doc/reviews/layout_change.md and its scripts are in
   doc/studies/review_layout. B1 to B4 were found while the layout was built.
+- RS1 was found by running the block through supply and I_O steps
+  (benches/recover.sp).
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -324,7 +326,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - AL2
      - A dc latch with both states far above their bias: ss_cold seed 19 draws 15.3 uA at 20 nA with x1 at 0.811 V, x2 at 1.029 V and no oscillation. signoff's sample runs show the same at ss_cold seeds 13 and 19, sf_cold seed 19 and fs_hot seed 13. Every clamp in the cell acts from below.
      - high
-     - None yet. How the block enters the state was not found.
+     - KAP and KAM return the a1 catch's current into b1, so a caught a1 drives x down. ss_cold seed 19 now oscillates at 77.7 kHz with 0.991 uA. The extracted layout's latch at the cold corners is not rerun here.
      - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19``. Open as review:high_state_latch.
    * - AL3
      - The loop locks into a clipped cycle with G below its maximum: tt seed 9 runs at 30.2 kHz with 22 % and 38 % THD and headroom 0.014 after 120 cycles, at 0.46 of G_max. The rectifier reads F's output, which saturates, so a clipping state does not raise the reading.
@@ -396,3 +398,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - high
      - G_max 2.6, as the plan has it.
      - ``runs.py mc gmax_1p8`` gives 26 of 30 oscillating but 6 of 30 outside the frequency window, against 5 of 30 for ``mc final``, so at tt the two are alike. Open with spec:freq_20n_mc and review:integrator_mismatch.
+   * - RS1
+     - While running, a supply fall or I_O from 20 to 2 nA stops the block for good at every corner.
+     - high
+     - Gain floor, z ceiling, a1 catch returned into b1.
+     - recover_settle, recover_cycles, ``signoff sim signoff/osc.toml recover --schematic``

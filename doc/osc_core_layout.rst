@@ -70,7 +70,7 @@ without moving x1 and x2 away from the field. The MiM bottom plates join
 VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
 ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 188.16 by 356.64 um before the ring (printed by eis::assemble
+The block is 191.04 by 368.16 um before the ring (printed by eis::assemble
 in ``make build/gds/osc_core.gds``) and 68155 um2 with it (osc_core.area_um2
 of ``signoff run signoff/osc.toml --only drc,lvs,pex,lef,rebuilt``),
 against 185.28 by 266.88 um and 50319 um2 for the block without the
@@ -106,7 +106,7 @@ The layout builds from source in 4.0 s (``make build/gds/osc_core.gds``,
 which also writes the LVS netlist and the LEF), DRC and LVS take 3.0 s
 together and ``make reduced`` 5.1 s, each on one core.
 
-The schematic carries the layout's 72 nfet and 27 pfet dummy fingers, as
+The schematic carries the layout's 71 nfet and 31 pfet dummy fingers, as
 printed by eis::assemble, on two lines with every terminal on the rail,
 because netgen keeps shorted devices.
 
@@ -114,8 +114,8 @@ Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 632 finger
-instances merged by tools/merge_fingers.py into 149 devices (``make
+from ``signoff extract signoff/extract.toml osc_core``, with the 651 finger
+instances merged by tools/merge_fingers.py into 164 devices (``make
 reduced``). Each device is written as one unit finger with ``mult=N m=N``.
 The kit takes the model bin and the narrow-width term of its vth shift from
 an instance's total w, so a form of w=N*unit nf=N does not simulate like N

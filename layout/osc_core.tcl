@@ -12,11 +12,12 @@ eis::devices -block osc_core -name f_out -dev $nfet -grid 20x2 -devices {
     {f_ts gd VSS 10} {r5 f_q2 f_ts 1} {r6 f_vg f_ts 1}
 }
 
-# CONTROL DIODE, ITS COPIES, CLAMP SINKS, SERVO INPUT DIODES
-eis::devices -block osc_core -name control -dev $nfet -grid 17x2 -devices {
+# CONTROL DIODE, ITS COPIES, CLAMP SINKS, SERVO INPUT DIODES, FLOOR STACK
+eis::devices -block osc_core -name control -dev $nfet -grid 19x2 -devices {
     {gd gd VSS 5} {hp gd VSS 5} {tp gd VSS 13} {fk gd VSS 1} {gc gd VSS 2}
     {nk nk VSS 2} {gd nk VSS 1} {sa sa VSS 1} {sb sb VSS 1}
     {kn iob VSS 1} {VDD kn gc 1}
+    {ls1 iob VSS 1} {ls2 iob ls1 1} {ls3 iob ls2 1} {kl iob ls3 1} {lp iob VSS 1}
 }
 
 # RECTIFIER, DETECTOR AND GAIN CONTROL
@@ -28,6 +29,12 @@ eis::devices -block osc_core -name rectifier -dev $pfet -grid 12x2 -devices {
 eis::devices -block osc_core -name gain -dev $pfet -grid 3x2 -devices {
     {gm pb VDD 1} {gd gc gm 1}
     {ec1 gc VDD 1} {ec2 gc ec1 1} {ec3 gc ec2 1} {kn gc ec3 1}
+}
+
+# GAIN FLOOR, Z CEILING AND CATCH RETURN
+eis::devices -block osc_core -name guards -dev $pfet -grid 4x2 -devices {
+    {kl gc VDD 1} {lp kl gc 1}
+    {zh pb VDD 2} {zh zh VDD 1} {zm zh VDD 1} {kap kap VDD 1} {b1 kap VDD 1}
 }
 
 # INPUT, CASCODE BIASES, STATE COPIES, CLAMPS, F STAGES
@@ -42,7 +49,7 @@ eis::devices -block osc_core -name copies -dev $nfet -grid 9x2 -devices {
 }
 eis::devices -block osc_core -name clamps -dev $nfet -grid 21x2 -devices {
     {k1_cb k1_cb VSS 16} {k1_ct k1_ct k1_cb 2} {VDD k1_ct x1 2}
-    {VDD k1_ct a1 1} {VDD k1_ct b1 1}
+    {kap k1_ct a1 1} {VDD k1_ct b1 1}
     {k2_cb k2_cb VSS 16} {k2_ct k2_ct k2_cb 2} {VDD k2_ct x2 2}
 }
 eis::pair -block osc_core -name stage_a -dev $nfet -pattern {AB BA} \
@@ -67,8 +74,9 @@ eis::devices -block osc_core -name i1_loop -dev $nfet -grid 12x3 -devices {
 eis::devices -block osc_core -name i2_loop -dev $nfet -grid 12x3 -devices {
     {i2_ca a2 i2_s 8} {x2 b2 i2_s 8} {i2_cd x2 i2_s 20}
 }
-eis::devices -block osc_core -name servo_loop -dev $nfet -grid 5x3 -devices {
+eis::devices -block osc_core -name servo_loop -dev $nfet -grid 6x3 -devices {
     {sv_ca sa sv_s 2} {z sb sv_s 2} {sv_cd z sv_s 8} {zk z VSS 1} {VDD zk z 1}
+    {zh z VSS 1} {zm zm VSS 1} {z zm VSS 1}
 }
 eis::devices -block osc_core -name f_bias -dev $nfet -grid 9x3 -devices {
     {VDD f_vgg f_w 4} {f_nz f_vg f_nzm 4} {f_xin nc2 f_xfm 2} {f_pz nc2 f_zcm 2}
@@ -107,7 +115,7 @@ eis::caparray -block osc_core -name c_int -unit cap_mim_m3_1 -count 8 -centroid 
 # array in the top band would widen the block and lengthen every x1, x2 and z track.
 eis::assemble -block osc_core -bands {
     {f_tails f_out control}
-    {rectifier gain}
+    {rectifier gain guards}
     {c_gc}
     {servo_cascodes i1_cascodes i2_cascodes}
     {sources}
