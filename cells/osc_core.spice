@@ -160,11 +160,13 @@ XK1 VDD VSS x1 k1_ct pb pcas clamp
 * KA1 and KB1 hold a1 and b1 above about I_O/32. A diode driven to zero
 * current would let M5 or M6 pull the F tail, and with it the other diode, to VSS.
 XKA1 kap k1_ct a1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-* KAP and KAM return what KA1 supplies into b1. A caught a1 stands for a
-* negative input of the x integrator, so x must fall, but with b1 dragged to
-* its own catch through the F tail both inputs stall and x and y run away.
+* KAP and KAM return what KA1 supplies into b1, up to the I_O/2 of KAL. A
+* caught a1 stands for a negative input of the x integrator, so x must fall,
+* but with b1 dragged to its own catch through the F tail both inputs stall
+* and x and y run away.
 XKAP kap kap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
-XKAM b1 kap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XKAM b1 kap km VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XKAL km pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XKB1 VDD k1_ct b1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 
 * SECOND INTEGRATOR, y
@@ -234,13 +236,17 @@ XZD VDD zk z VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * ceiling on z: ZY copies I(z)/2 against the I_O of ZR, and ZH takes the
 * excess once I(z) passes 2 I_O, which ZM and ZN turn into a sink on z. A
 * fall of I_O leaves z holding the old bias, which starves the F cell's
-* cascodes and reverses the servo.
+* cascodes and reverses the servo. ZN and ZL are two-high stacks to halve
+* the off current that ZL draws from z at 85 C, where ZH idles only 30 mV
+* inside VDD.
 XZY zh z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XZR zh pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
 XZH zh zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZM zm zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
-XZN zm zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-XZL z zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZN1 zm zm zn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZN2 zn zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL1 z zm zl VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL2 zl zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XCZ_1 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_2 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_3 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -303,6 +309,6 @@ XOQ OUTQ x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * DUMMIES
 * The layout's dummy fingers, every terminal on their rail. eis::assemble prints
 * their count, which these lines must follow.
-XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=71 m=71
-XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=31 m=31
+XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=72 m=72
+XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=32 m=32
 .ends osc_core

@@ -70,7 +70,7 @@ without moving x1 and x2 away from the field. The MiM bottom plates join
 VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
 ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 191.04 by 368.16 um before the ring (printed by eis::assemble
+The block is 191.04 by 370.56 um before the ring (printed by eis::assemble
 in ``make build/gds/osc_core.gds``) and 68155 um2 with it (osc_core.area_um2
 of ``signoff run signoff/osc.toml --only drc,lvs,pex,lef,rebuilt``),
 against 185.28 by 266.88 um and 50319 um2 for the block without the
@@ -89,11 +89,11 @@ Checks
      - 0 errors
      - ``make drc``, and signoff's drc (KLayout and Magic)
    * - LVS with sizes and ports
-     - unique match, no property errors, 153 devices after netgen's
+     - unique match, no property errors, 171 devices after netgen's
        parallel merge; signoff counts 165 devices and 5 ports in port order
      - ``make lvs``, and signoff's lvs with osc_core/port_order
    * - ring
-     - closed ptap ring (tap, li, metal 1) around 632 devices
+     - closed ptap ring (tap, li, metal 1) around 656 devices
      - ``make ring``
    * - LEF
      - five pins, every other metal under OBS, views/osc_core.lef equal to
@@ -106,7 +106,7 @@ The layout builds from source in 4.0 s (``make build/gds/osc_core.gds``,
 which also writes the LVS netlist and the LEF), DRC and LVS take 3.0 s
 together and ``make reduced`` 5.1 s, each on one core.
 
-The schematic carries the layout's 71 nfet and 31 pfet dummy fingers, as
+The schematic carries the layout's 72 nfet and 32 pfet dummy fingers, as
 printed by eis::assemble, on two lines with every terminal on the rail,
 because netgen keeps shorted devices.
 
@@ -114,8 +114,8 @@ Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 651 finger
-instances merged by tools/merge_fingers.py into 164 devices (``make
+from ``signoff extract signoff/extract.toml osc_core``, with the 656 finger
+instances merged by tools/merge_fingers.py into 167 devices (``make
 reduced``). Each device is written as one unit finger with ``mult=N m=N``.
 The kit takes the model bin and the narrow-width term of its vth shift from
 an instance's total w, so a form of w=N*unit nf=N does not simulate like N
@@ -124,11 +124,10 @@ schematic, and the control nets keep their names gm, gc and gd, which the
 osc bench probes.
 
 ``python3 -m analysis.branch_currents`` holds the schematic against this
-netlist at its dc point (tt, 27 C, 20 nA). All 149 device groups, the
-three terminal currents and 92 net voltages agree within the tool's limits,
-the worst group by 0.054 % (KF5). The same run's transient, which runs the
-schematic alone, stops with "OUTI does not oscillate over its last 5
-cycles", and the committed schematic of 9d03962 stops the same way.
+netlist at its dc point (tt, 27 C, 20 nA). All 164 device groups, the
+three terminal currents and 100 net voltages agree within the tool's limits,
+the worst group by 0.042 % (KF5). The same run's transient of the schematic
+gives 42.727 kHz with ngbehavior=hsa and 42.726 kHz without it.
 
 The comparison of flat and merged netlists and the bench timings on them
 were made on the block without the amplitude loop (565 fingers, 113
@@ -139,8 +138,9 @@ Wiring on the integrating nodes
 
 ``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p
 z=2p gc=2p`` sums every extracted capacitor on a net after ``make
-reduced``. The earlier figures are from the same commands on the previous
-layout script with its own schematic (commit c6872c5).
+reduced``. The earlier figures are from the same command on the layout
+before the gain floor, the z ceiling and the catch return were added
+(commit 0673457).
 
 .. list-table::
    :header-rows: 1
@@ -151,29 +151,29 @@ layout script with its own schematic (commit c6872c5).
      - of C
      - without the MiM plate overlap
    * - x1
-     - 230.7 fF
      - 230.5 fF
-     - 11.5 %
-     - 148.4 fF, 7.4 %
+     - 231.2 fF
+     - 11.6 %
+     - 149.1 fF, 7.5 %
    * - x2
-     - 223.8 fF
      - 223.4 fF
+     - 223.1 fF
      - 11.2 %
-     - 141.3 fF, 7.1 %
+     - 141.0 fF, 7.0 %
    * - z
-     - 207.5 fF
      - 200.1 fF
-     - 10.0 %
-     - 118.0 fF, 5.9 %
+     - 203.8 fF
+     - 10.2 %
+     - 121.7 fF, 6.1 %
    * - gc
-     - (no such net)
      - 169.2 fF
-     - 8.5 %
-     - 87.1 fF, 4.4 %
+     - 175.4 fF
+     - 8.8 %
+     - 93.3 fF, 4.7 %
 
-None of the three integrating nodes gained wiring, and x1, x2 and z are
-still over the 10 % of C that the plan allows, so layout:node_cap stays
-open. Of each figure 82.1 fF is the metal 4 over metal 3 overlap under the
+z gained 3.7 fF from the ceiling's devices and x1 0.7 fF, and x1, x2 and
+z are still over the 10 % of C that the plan allows, so layout:node_cap
+stays open. Of each figure 82.1 fF is the metal 4 over metal 3 overlap under the
 four MiM top plates, 20.52 fF a unit from Magic's extraction of the leaf
 alone (``sh doc/studies/review_layout/mim_unit_plates.sh``), which Magic's
 tech file extracts beside the MiM device although the capm plate lies

@@ -117,7 +117,7 @@ On a fresh machine of the project's kind:
     make          # every layout and netlist from source, into build/
     make test     # the project's own tests, then signoff run signoff/osc.toml
 
-`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 651 finger instances and the merged one 164 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
+`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 656 finger instances and the merged one 167 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs numpy, scipy, pytest and klayout (the KLayout Python module) from PyPI with pip, and installs make, tcl8.6 and patch with apt-get when their commands are missing.
 
