@@ -236,17 +236,13 @@ XZD VDD zk z VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * ceiling on z: ZY copies I(z)/2 against the I_O of ZR, and ZH takes the
 * excess once I(z) passes 2 I_O, which ZM and ZN turn into a sink on z. A
 * fall of I_O leaves z holding the old bias, which starves the F cell's
-* cascodes and reverses the servo. ZN and ZL are two-high stacks to halve
-* the off current that ZL draws from z at 85 C, where ZH idles only 30 mV
-* inside VDD.
+* cascodes and reverses the servo.
 XZY zh z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XZR zh pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
 XZH zh zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZM zm zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
-XZN1 zm zm zn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-XZN2 zn zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-XZL1 z zm zl VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-XZL2 zl zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZN zm zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL z zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XCZ_1 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_2 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_3 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -309,6 +305,6 @@ XOQ OUTQ x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * DUMMIES
 * The layout's dummy fingers, every terminal on their rail. eis::assemble prints
 * their count, which these lines must follow.
-XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=72 m=72
+XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=71 m=71
 XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=32 m=32
 .ends osc_core

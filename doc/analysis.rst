@@ -75,7 +75,7 @@ own once the supply or I_O moves while it runs:
   cell's cascodes cannot carry it, and the servo then drives z the wrong way.
   ZH idles only about 30 mV inside VDD at 85 C, so ZL draws its off current
   from z in normal running (30 pA at ff_hot, 20 nA). ZN and ZL are two-high
-  stacks, which halves it (17 pA) and brings OUTQ's THD there from 2.14 to
+  stacks, which halves it (17 pA) and brings OUTI's THD there from 2.14 to
   1.84 % (design review RC3).
 - Catch return. KA1's drain current returns into b1 through KAP and KAM, up
   to the I_O/2 of KAL. A caught a1 stands for a negative input of the x
@@ -122,20 +122,20 @@ Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
 ========  ========  ==========  ===========  ==========  =====  ======  ========
-tt        2         4.34        1.19 / 2.44  0.15        1.49   0.57    0.35
-tt        20        42.74       1.54 / 1.67  0.08        1.36   0.52    0.50
+tt        2         4.34        2.44 / 1.19  0.15        1.49   0.57    0.35
+tt        20        42.74       1.67 / 1.54  0.08        1.36   0.52    0.50
 tt        200       431.0       1.97 / 2.18  0.12        1.44   0.56    0.53
 ss_cold   2         6.25        1.48 / 1.63  0.13        1.61   0.62    0.38
 ss_cold   20        61.63       2.20 / 2.34  0.27        1.51   0.58    0.49
 ss_cold   200       624.7       2.56 / 2.89  0.18        1.60   0.61    0.53
-ff_hot    2         3.08        1.04 / 4.04  0.48        1.27   0.49    0.43
-ff_hot    20        31.64       1.14 / 1.84  0.31        1.28   0.49    0.46
-ff_hot    200       320.3       1.75 / 1.76  0.17        1.36   0.52    0.51
+ff_hot    2         3.08        4.04 / 1.04  0.48        1.27   0.49    0.43
+ff_hot    20        31.64       1.84 / 1.14  0.31        1.28   0.49    0.46
+ff_hot    200       320.3       1.76 / 1.75  0.17        1.36   0.52    0.51
 sf_cold   2         6.20        1.70 / 1.73  0.11        1.68   0.65    0.35
 sf_cold   20        61.18       2.44 / 2.49  0.19        1.56   0.60    0.48
 sf_cold   200       620.3       2.78 / 3.05  0.18        1.65   0.63    0.51
-fs_hot    2         3.19        0.96 / 2.15  2.52        1.30   0.50    0.31
-fs_hot    20        31.95       1.05 / 1.55  0.65        1.23   0.47    0.47
+fs_hot    2         3.19        2.15 / 0.96  2.52        1.30   0.50    0.31
+fs_hot    20        31.95       1.55 / 1.05  0.65        1.23   0.47    0.47
 fs_hot    200       322.4       1.71 / 1.72  0.38        1.31   0.50    0.53
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 

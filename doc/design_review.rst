@@ -42,6 +42,12 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   doc/studies/review_layout. B1 to B4 were found while the layout was built.
 - RS1 was found by running the block through supply and I_O steps
   (benches/recover.sp).
+- RC1 to RC4 come from the review of the guard change (gain floor, z
+  ceiling, catch return), given only the requirements and the change, before
+  the limit KAL and the stacked ZN and ZL were added. Its report is
+  doc/reviews/recover_change.md and its scripts are in
+  doc/studies/review_recover. It simulated the schematic only. The rows give
+  the reruns of its commands on the committed schematic.
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -326,7 +332,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - AL2
      - A dc latch with both states far above their bias: ss_cold seed 19 draws 15.3 uA at 20 nA with x1 at 0.811 V, x2 at 1.029 V and no oscillation. signoff's sample runs show the same at ss_cold seeds 13 and 19, sf_cold seed 19 and fs_hot seed 13. Every clamp in the cell acts from below.
      - high
-     - KAP and KAM return the a1 catch's current into b1, so a caught a1 drives x down. ss_cold seed 19 now oscillates at 77.7 kHz with 0.991 uA. The extracted layout's latch at the cold corners is not rerun here.
+     - KAP and KAM return the a1 catch's current into b1, so a caught a1 drives x down. ss_cold seed 19 now oscillates at 65.7 kHz with 0.881 uA. The extracted layout's latch at the cold corners is not rerun here.
      - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19``. Open as review:high_state_latch.
    * - AL3
      - The loop locks into a clipped cycle with G below its maximum: tt seed 9 runs at 30.2 kHz with 22 % and 38 % THD and headroom 0.014 after 120 cycles, at 0.46 of G_max. The rectifier reads F's output, which saturates, so a clipping state does not raise the reading.
@@ -403,3 +409,23 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - high
      - Gain floor, z ceiling, a1 catch returned into b1.
      - recover_settle, recover_cycles, ``signoff sim signoff/osc.toml recover --schematic``
+   * - RC1
+     - I_O from 20 to 2 nA in 10 us at tt: a1 is caught, x2 winds up and the block draws 59.3 uA with no oscillation. The unlimited catch return feeds the wind-up.
+     - high
+     - KAL limits the return to I_O/2. At sf 85 C, 3.3 V (a crossing, not one of the five corners) the same step still ends in a latch of 718 uA, as it did before the guards (744 uA) and with any one guard removed.
+     - ``python3 doc/studies/review_recover/runs.py change tt,ff_hot,sf_cold,sf_hot step_20_2``: settles at tt, ff_hot and sf_cold (0.00 %), latched at sf_hot; ``runs.py before,no_return,no_ceiling,no_floor sf_hot step_20_2`` for the others. Open as review:fast_io_fall.
+   * - RC2
+     - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
+     - high
+     - No change aimed at it; it settles on the committed schematic.
+     - ``python3 doc/studies/review_recover/runs.py change sf_hot event3``: 194 cycles, 0.01 %.
+   * - RC3
+     - The z ceiling draws ZL's off current from z in normal running at 85 C (30 pA at ff_hot, 20 nA), which raises OUTI's THD to 2.14 % there, above the 2 % stretch.
+     - medium
+     - ZN and ZL are two-high stacks: 17 pA and 1.84 %.
+     - ``python3 doc/studies/review_recover/osc_check.py change ff_hot 20n``.
+   * - RC4
+     - I_O from 20 to 1 nA in 10 us at tt ends in the same wind-up, at 151 uA.
+     - medium
+     - KAL, as for RC1.
+     - ``python3 doc/studies/review_recover/runs.py change tt,ff_hot,sf_cold step_20_1``: settles at all three (0.00 %).

@@ -74,9 +74,9 @@ eis::devices -block osc_core -name i1_loop -dev $nfet -grid 12x3 -devices {
 eis::devices -block osc_core -name i2_loop -dev $nfet -grid 12x3 -devices {
     {i2_ca a2 i2_s 8} {x2 b2 i2_s 8} {i2_cd x2 i2_s 20}
 }
-eis::devices -block osc_core -name servo_loop -dev $nfet -grid 7x3 -devices {
+eis::devices -block osc_core -name servo_loop -dev $nfet -grid 6x3 -devices {
     {sv_ca sa sv_s 2} {z sb sv_s 2} {sv_cd z sv_s 8} {zk z VSS 1} {VDD zk z 1}
-    {zh z VSS 1} {zm zm zn 1} {zn zm VSS 1} {z zm zl 1} {zl zm VSS 1}
+    {zh z VSS 1} {zm zm VSS 1} {z zm VSS 1}
 }
 eis::devices -block osc_core -name f_bias -dev $nfet -grid 9x3 -devices {
     {VDD f_vgg f_w 4} {f_nz f_vg f_nzm 4} {f_xin nc2 f_xfm 2} {f_pz nc2 f_zcm 2}
