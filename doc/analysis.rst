@@ -74,9 +74,8 @@ own once the supply or I_O moves while it runs:
   After a fast fall of I_O, z keeps the charge of the old bias, the F
   cell's cascodes cannot carry it, and the servo then drives z the wrong way.
   ZH idles only about 30 mV inside VDD at 85 C, so ZL draws its off current
-  from z in normal running (30 pA at ff_hot, 20 nA). ZN and ZL are two-high
-  stacks, which halves it (17 pA) and brings OUTI's THD there from 2.14 to
-  1.84 % (design review RC3).
+  from z in normal running (30 pA at ff_hot, 20 nA), which raises OUTI's THD
+  there from 1.53 to 2.15 % (design review RC3, open).
 - Catch return. KA1's drain current returns into b1 through KAP and KAM, up
   to the I_O/2 of KAL. A caught a1 stands for a negative input of the x
   integrator, but the F tail drags b1 to its own catch, both inputs stall
@@ -85,8 +84,8 @@ own once the supply or I_O moves while it runs:
   Without KAL the return winds the same state up after a fall of I_O in
   10 us (design review RC1).
 
-In normal running none of the three acts. At tt, 20 nA kl sits 18 mV below
-VDD with LP off, zm at 0.14 V against 0.57 V on iob, and KAP's gate 0.28 V
+In normal running at tt none of the three acts. At 20 nA kl sits 18 mV below
+VDD with LP off, zm at 0.11 V against 0.57 V on iob, and KAP's gate 0.28 V
 closer to VDD than pb, which puts KA1 near 4 pA (``probe.py`` below on the
 osc bench's run folder). Together they draw about 0.63 I_O at 20 nA (the
 LS stack I_O/8 and ZY's I(z)/2 of about I_O/2), which is the 13.8 nA that
@@ -98,8 +97,8 @@ and benches/recover_post.py prints the whole OUTI cycles after the event and
 the spread of the last 10 swings of both outputs. The rows recover_settle
 and recover_cycles of signoff/osc.toml hold them to row 3's 5 % over at
 least 120 cycles. On the schematic (``signoff sim signoff/osc.toml recover
---schematic``) all 25 points settle, at most 0.16 % (sf_cold, I_O from 20
-to 2 nA), with 161 to 338 cycles after the event.
+--schematic``) all 25 points settle, at most 0.19 % (ss_cold, supply from
+3.6 to 3.0 V in 1 ms), with 151 to 338 cycles after the event.
 ``python3 doc/studies/recover/probe.py RUN_FOLDER`` reruns one such run with
 the inner nets saved and prints them.
 
@@ -122,28 +121,29 @@ Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
 ========  ========  ==========  ===========  ==========  =====  ======  ========
-tt        2         4.34        2.44 / 1.19  0.15        1.49   0.57    0.35
-tt        20        42.74       1.67 / 1.54  0.08        1.36   0.52    0.50
-tt        200       431.0       1.97 / 2.18  0.12        1.44   0.56    0.53
-ss_cold   2         6.25        1.48 / 1.63  0.13        1.61   0.62    0.38
-ss_cold   20        61.63       2.20 / 2.34  0.27        1.51   0.58    0.49
-ss_cold   200       624.7       2.56 / 2.89  0.18        1.60   0.61    0.53
-ff_hot    2         3.08        4.04 / 1.04  0.48        1.27   0.49    0.43
-ff_hot    20        31.64       1.84 / 1.14  0.31        1.28   0.49    0.46
-ff_hot    200       320.3       1.76 / 1.75  0.17        1.36   0.52    0.51
-sf_cold   2         6.20        1.70 / 1.73  0.11        1.68   0.65    0.35
-sf_cold   20        61.18       2.44 / 2.49  0.19        1.56   0.60    0.48
-sf_cold   200       620.3       2.78 / 3.05  0.18        1.65   0.63    0.51
-fs_hot    2         3.19        2.15 / 0.96  2.52        1.30   0.50    0.31
-fs_hot    20        31.95       1.55 / 1.05  0.65        1.23   0.47    0.47
-fs_hot    200       322.4       1.71 / 1.72  0.38        1.31   0.50    0.53
+tt        2         4.33        2.37 / 1.14  0.16        1.48   0.57    0.35
+tt        20        42.75       1.68 / 1.55  0.09        1.36   0.52    0.50
+tt        200       431.0       1.96 / 2.16  0.05        1.44   0.56    0.54
+ss_cold   2         6.24        1.47 / 1.62  0.13        1.61   0.62    0.37
+ss_cold   20        61.62       2.21 / 2.34  0.22        1.51   0.58    0.50
+ss_cold   200       624.7       2.58 / 2.89  0.21        1.60   0.61    0.52
+ff_hot    2         3.04        8.11 / 3.12  0.16        1.22   0.47    0.56
+ff_hot    20        31.58       2.15 / 1.25  0.24        1.27   0.49    0.48
+ff_hot    200       320.2       1.77 / 1.78  0.20        1.35   0.52    0.51
+sf_cold   2         6.20        1.70 / 1.71  0.11        1.68   0.65    0.35
+sf_cold   20        61.19       2.43 / 2.49  0.27        1.56   0.60    0.47
+sf_cold   200       620.4       2.79 / 3.05  0.07        1.65   0.63    0.51
+fs_hot    2         3.18        2.02 / 0.68  2.15        1.28   0.49    0.34
+fs_hot    20        31.94       1.59 / 1.07  0.63        1.23   0.47    0.48
+fs_hot    200       322.5       1.70 / 1.71  0.34        1.31   0.50    0.52
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 
 - Every binding row is met on the schematic at the five corners: freq_20n
-  (31.64 to 61.63 kHz), settle at 2, 20 and 200 nA (at most 2.52 %),
+  (31.58 to 61.62 kHz), settle at 2, 20 and 200 nA (at most 2.15 %),
   thd_20n (at most 2.49 %), idd_20n (0.860 to 0.876 uA), tune_slope (0.993
-  to 1.019) and supply_pushing (at most +0.39 %). freq_20n at ff_hot has
-  5.5 % margin.
+  to 1.027) and supply_pushing (at most +0.38 %). freq_20n at ff_hot has
+  5.3 % margin. OUTI's THD at ff_hot, 2 nA is 8.1 % (RC3), which no row
+  bounds.
 - The bench's g_reg reads the tail through XGL's triode drop and overstates
   it: at tt, 20 nA the tail is 0.97 I_O against 1.37 printed
   (``python3 doc/studies/bench_figures/compare.py``, doc/studies/bench_figures.rst).
@@ -156,15 +156,14 @@ fs_hot    200       322.4       1.71 / 1.72  0.38        1.31   0.50    0.53
   doc/studies/regulated_build/runs.py corners final``), which was not rerun.
   At ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
   ones, so at fs_hot, 2 nA its 16-cycle FFT window starts before the block
-  has settled to 1 % (its settle figure is 2.5 %).
+  has settled to 1 % (its settle figure is 2.1 %).
 - Stretch rows on the schematic: THD at 20 nA is at most 2.49 %, above the
-  2 % stretch at ss_cold and sf_cold. 1 nA settles within 5 % at four
-  corners (at most 1.01 %) and misses at fs_hot with 5.72 %, against 4.80 %
-  before the guards.
+  2 % stretch at ss_cold, sf_cold and now ff_hot (2.15 %, RC3), and 1 nA
+  settles at every corner (at most 4.02 %, fs_hot).
 
 Mismatch at tt, 20 nA, 30 seeds (``signoff sim signoff/osc.toml osc
---schematic``): 21 samples fall inside the frequency window, 20 settle
-within 5 % and 23 of 54 THD values are at most 5 %. The others die or clip.
+--schematic``): 23 samples fall inside the frequency window, 21 settle
+within 5 % and 26 of 56 THD values are at most 5 %. The others die or clip.
 Before the guards the same run gave 23, 23 and 33 of 55, so the guards
 cost yield under mismatch. With the catch return unlimited (KAL left out)
 the run gave 25, 25 and 39 of 56, but that schematic latches after a fall
@@ -191,7 +190,10 @@ about 170 pA there, so the leakage moves the balance by about 1.7 %. With
 the drivers turned off instead, which counts their off-state channels, the
 figures are 69 and 3.4 pA; their own junctions were not separated.
 
-On the extracted netlist the block does not work. ``python3
+On the extracted netlist the block does not work. With the guards,
+``signoff run signoff/osc.toml`` finds it dead at 20 nA at every corner,
+latched with 10.2 uA at ss_cold, and no recover point settles; signoff/pending
+gives every row's figures. The runs below were made before the guards. ``python3
 doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
 extraction as signoff simulates it) oscillates at 1 of 15 points, and at
 tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and
@@ -207,10 +209,10 @@ own in our runs at 20 nA.
 Faults on the schematic (``python3 doc/studies/regulated_build/runs.py
 corners fault_g_below_one``, ``fault_aref_four_times`` and
 ``fault_half_capacitor``): G_max cut to 0.6 starts at none of the 15
-points; the reference four times too large leaves OUTI THD of 26 to 46 %
-at 20 nA, with the loop at its clamp; C1 halved gives 75.5 kHz at ss_cold
-and 74.7 kHz at sf_cold and stays inside the window at tt, ff_hot and
-fs_hot.
+points; the reference four times too large leaves OUTI THD of 30 to 54 %
+at 20 nA, and OUTI dead at ss_cold; C1 halved gives 75.4 kHz at ss_cold
+and 74.6 kHz at sf_cold and stays inside the window at tt, ff_hot and
+fs_hot. These runs were repeated on the schematic with the guards.
 
 The revised loop before regulation
 ----------------------------------

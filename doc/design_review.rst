@@ -417,13 +417,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - RC2
      - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
      - high
-     - No change aimed at it; it settles on the committed schematic.
-     - ``python3 doc/studies/review_recover/runs.py change sf_hot event3``: 194 cycles, 0.01 %.
+     - None kept. With ZN and ZL stacked (RC3) it settled, 194 cycles and 0.01 %, but that layout latched on the extracted netlist at sf_cold.
+     - ``python3 doc/studies/review_recover/runs.py change sf_hot event3``: still dead on the committed schematic (kl 1.83 V). Open as review:ceiling_hot.
    * - RC3
      - The z ceiling draws ZL's off current from z in normal running at 85 C (30 pA at ff_hot, 20 nA), which raises OUTI's THD to 2.14 % there, above the 2 % stretch.
      - medium
-     - ZN and ZL are two-high stacks: 17 pA and 1.84 %.
-     - ``python3 doc/studies/review_recover/osc_check.py change ff_hot 20n``.
+     - None kept. Stacking ZN and ZL gave 17 pA and 1.84 %, but the extracted block then latched at sf_cold, 20 nA (11.2 uA); routing the excess into sb gave 1.52 % but left tt dead after RC1's step.
+     - ``python3 doc/studies/review_recover/osc_check.py change ff_hot 20n``. Open as review:ceiling_hot.
    * - RC4
      - I_O from 20 to 1 nA in 10 us at tt ends in the same wind-up, at 151 uA.
      - medium

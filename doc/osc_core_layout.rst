@@ -70,9 +70,9 @@ without moving x1 and x2 away from the field. The MiM bottom plates join
 VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
 ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 191.04 by 370.56 um before the ring (printed by eis::assemble
-in ``make build/gds/osc_core.gds``) and 68155 um2 with it (osc_core.area_um2
-of ``signoff run signoff/osc.toml --only drc,lvs,pex,lef,rebuilt``),
+The block is 191.04 by 369.12 um before the ring (printed by eis::assemble
+in ``make build/gds/osc_core.gds``) and 71596 um2 with it (osc_core.area_um2
+of ``signoff run signoff/osc.toml``),
 against 185.28 by 266.88 um and 50319 um2 for the block without the
 amplitude loop.
 
@@ -89,11 +89,11 @@ Checks
      - 0 errors
      - ``make drc``, and signoff's drc (KLayout and Magic)
    * - LVS with sizes and ports
-     - unique match, no property errors, 171 devices after netgen's
+     - unique match, no property errors, 169 devices after netgen's
        parallel merge; signoff counts 165 devices and 5 ports in port order
      - ``make lvs``, and signoff's lvs with osc_core/port_order
    * - ring
-     - closed ptap ring (tap, li, metal 1) around 656 devices
+     - closed ptap ring (tap, li, metal 1) around 653 devices
      - ``make ring``
    * - LEF
      - five pins, every other metal under OBS, views/osc_core.lef equal to
@@ -106,7 +106,7 @@ The layout builds from source in 4.0 s (``make build/gds/osc_core.gds``,
 which also writes the LVS netlist and the LEF), DRC and LVS take 3.0 s
 together and ``make reduced`` 5.1 s, each on one core.
 
-The schematic carries the layout's 72 nfet and 32 pfet dummy fingers, as
+The schematic carries the layout's 71 nfet and 32 pfet dummy fingers, as
 printed by eis::assemble, on two lines with every terminal on the rail,
 because netgen keeps shorted devices.
 
@@ -114,8 +114,8 @@ Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 656 finger
-instances merged by tools/merge_fingers.py into 167 devices (``make
+from ``signoff extract signoff/extract.toml osc_core``, with the 653 finger
+instances merged by tools/merge_fingers.py into 165 devices (``make
 reduced``). Each device is written as one unit finger with ``mult=N m=N``.
 The kit takes the model bin and the narrow-width term of its vth shift from
 an instance's total w, so a form of w=N*unit nf=N does not simulate like N
@@ -124,10 +124,10 @@ schematic, and the control nets keep their names gm, gc and gd, which the
 osc bench probes.
 
 ``python3 -m analysis.branch_currents`` holds the schematic against this
-netlist at its dc point (tt, 27 C, 20 nA). All 164 device groups, the
-three terminal currents and 100 net voltages agree within the tool's limits,
+netlist at its dc point (tt, 27 C, 20 nA). All 165 device groups, the
+three terminal currents and 101 net voltages agree within the tool's limits,
 the worst group by 0.042 % (KF5). The same run's transient of the schematic
-gives 42.727 kHz with ngbehavior=hsa and 42.726 kHz without it.
+gives 42.745 kHz with and without ngbehavior=hsa.
 
 The comparison of flat and merged netlists and the bench timings on them
 were made on the block without the amplitude loop (565 fingers, 113
@@ -167,9 +167,9 @@ before the gain floor, the z ceiling and the catch return were added
      - 121.7 fF, 6.1 %
    * - gc
      - 169.2 fF
-     - 175.4 fF
+     - 175.7 fF
      - 8.8 %
-     - 93.3 fF, 4.7 %
+     - 93.6 fF, 4.7 %
 
 z gained 3.7 fF from the ceiling's devices and x1 0.7 fF, and x1, x2 and
 z are still over the 10 % of C that the plan allows, so layout:node_cap
