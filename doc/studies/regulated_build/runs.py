@@ -111,11 +111,9 @@ def variant(name):
     return text
 
 
-def deck(corner, io, cycles, seed):
-    process, res, cap, rescap, temp = CORNERS[corner]
-    probes = " ".join(f"v(xdut.{net})" for net in PROBES)
-    return f"""* regulated osc_core, osc bench
-.param MC_MM_SWITCH={1 if seed else 0}
+def models(process, res, cap, rescap, temp, seed):
+    """Model, corner and seed lines of a schematic deck."""
+    return f""".param MC_MM_SWITCH={1 if seed else 0}
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
@@ -130,7 +128,13 @@ def deck(corner, io, cycles, seed):
 .include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice
 .option seed={seed or 1}
 .temp {temp}
-.param vdd=3.3
+"""
+
+
+def deck(corner, io, cycles, seed):
+    probes = " ".join(f"v(xdut.{net})" for net in PROBES)
+    return f"""* regulated osc_core, osc bench
+{models(*CORNERS[corner], seed)}.param vdd=3.3
 .param io={io}
 .include cells.spice
 .param cycles={cycles}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib.util
 import concurrent.futures
 import pathlib
 import re
@@ -13,7 +14,11 @@ sys.path.insert(0, str(ROOT))
 from benches import wave  # noqa: E402
 from benches import recover_post  # noqa: E402
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
+# the model lines of the regulated build's decks, loaded from that study's file
+_spec = importlib.util.spec_from_file_location("regulated_runs", ROOT / "doc/studies/regulated_build/runs.py")
+regulated = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(regulated)
+
 RUNS = ROOT / "build/studies/review_recover"
 BENCH = ROOT / "benches/recover.sp"
 PROBES = ("gc", "gd", "z", "kl", "lp", "zh", "a1", "b1", "kap", "x1", "x2", "gm", "nk", "fk", "r5", "r6")
@@ -122,22 +127,7 @@ def deck(corner, name, seed, probed):
         body = sources
     probes = " ".join(f"v(xdut.{net})" for net in probed)
     return f"""* osc_core recover review, {name} at {corner}
-.param MC_MM_SWITCH={1 if seed else 0}
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include {KIT}/continuous/parameters_fet_{process}.spice
-.include {KIT}/continuous/parameters_res_{res}.spice
-.include {KIT}/continuous/parameters_cap_{cap}.spice
-.include {KIT}/continuous/models_global.spice
-.include {KIT}/continuous/models_fet.spice
-.include {KIT}/continuous/models_capacitors.spice
-.include {KIT}/corners/{process}.spice
-.include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice
-.option seed={seed or 1}
-.temp {temp}
-.param vdd={vdd}
+{regulated.models(process, res, cap, rescap, temp, seed)}.param vdd={vdd}
 .include cells.spice
 {body}
 .control
