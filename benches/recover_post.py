@@ -10,7 +10,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 if sys.path and pathlib.Path(sys.path[0] or ".").resolve() == HERE:
     sys.path[0] = str(HERE.parent)
 
-from benches import wave  # noqa: E402
+from benches import osc_post, wave  # noqa: E402
 
 COLUMNS = wave.COLUMNS + ("vdd",)
 STILL = 1e-6                      # relative change of supply or I_O that ends the event
@@ -44,7 +44,7 @@ def figures(records):
 
     outputs = {name: wave.cycles(time, record[name][after], io) for name in ("outi", "outq")}
     crossings = outputs["outi"][0]
-    alive = all(wave.oscillating(swings, io) for _, swings in outputs.values())
+    alive = osc_post.alive(io, outputs)
     spread = 100 * max(wave.settle_spread(swings) for _, swings in outputs.values()) if alive else DEAD
 
     supply = wave.tail_mean(time, record["idd"][after])

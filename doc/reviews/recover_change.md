@@ -6,7 +6,7 @@ The change adds three parts to osc_core so that row 3 holds again after the supp
 - a ceiling on z (XZY, XZR, XZH, XZM, XZN, XZL), which sinks the excess from z once I(z) passes 2 I_O,
 - a return of the a1 catch current into b1 (XKA1's drain on kap, mirrored into b1 by XKAP and XKAM).
 
-We reviewed the diff of cells/osc_core.spice as given, with the working-tree schematic, and the testbench benches/recover.sp with benches/recover_post.py. Every run is a schematic run in ngspice 45 with the sky130A models in the deck form of doc/studies/regulated_build/runs.py, `ngbehavior=hsa`, one thread per run and at most three of our runs at a time. Run folders are under build/studies/review_recover. Every command runs from the project root.
+We read the diff of cells/osc_core.spice as given and the testbench benches/recover.sp with benches/recover_post.py, and ran the schematic of the working tree at the time, which is that of commit c709e9b (before KAL and the stacked ZN and ZL were tried). The rerun commands below now load the committed schematic. Every run is a schematic run in ngspice 45 with the sky130A models in the deck form of doc/studies/regulated_build/runs.py, `ngbehavior=hsa`, one thread per run and at most three of our runs at a time. Run folders are under build/studies/review_recover. Every command runs from the project root.
 
 - `doc/studies/review_recover/runs.py VARIANTS CORNERS CASES [--seeds A-B]` builds one deck per combination and prints the figures of benches/recover_post.py (cycles after the event, settle_pct, idd_ua) with the frequency, final swing over I_O and THD of OUTI, and the ranges of gc, z, kl, b1 and kap over the last tenth of the record. Cases `event1` to `event5` are the bench's own events. `step_A_B` moves I_O from A to B nA in 10 us at the nominal supply after 60 periods, `brownout_N` takes supply and I_O to 0 in 1 us for 20 us and back in 1 us, `late_N` ramps I_O in 1 us 25 periods after the supply, and `run_N` is a plain 2-period power-up of 180 periods. Every case ends 240 periods after the event (180 for `run_N`).
 - Variants are `change` (working tree), `before` (the three parts removed and XKA1's drain back on VDD), and `no_floor`, `no_ceiling`, `no_return`, each with one part removed.
