@@ -236,7 +236,8 @@ XZD VDD zk z VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * ceiling on z: ZY copies I(z)/2 against the I_O of ZR, and ZH takes the
 * excess once I(z) passes 2 I_O, which ZM and ZN turn into a sink on z. A
 * fall of I_O leaves z holding the old bias, which starves the F cell's
-* cascodes and reverses the servo.
+* cascodes and reverses the servo. At 85 C ZH idles only about 30 mV inside
+* VDD, so ZL draws its off current (30 pA at ff, 20 nA) from z even then.
 XZY zh z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XZR zh pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
 XZH zh zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
