@@ -1,4 +1,4 @@
-* osc bench: power-up of osc_core from a supply and control ramp, no initial conditions
+* osc bench: power-up of osc_core with the supply and I_O ramped together over two nominal periods, then held; no initial conditions
 .param cycles=60
 .param fest={2.2e12*io}
 .param ramp={2/fest}

@@ -138,8 +138,8 @@ fs_hot    20        31.94       1.59 / 1.07  0.63        1.23   0.47    0.48
 fs_hot    200       322.5       1.70 / 1.71  0.34        1.31   0.50    0.52
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 
-- Every binding row is met on the schematic at the five corners: freq_20n
-  (31.58 to 61.62 kHz), settle at 2, 20 and 200 nA (at most 2.15 %),
+- Every binding row is met on the schematic at the five corners, for a
+  power-up with I_O arriving with the supply: freq_20n (31.58 to 61.62 kHz), settle at 2, 20 and 200 nA (at most 2.15 %),
   thd_20n (at most 2.49 %), idd_20n (0.860 to 0.876 uA), tune_slope (0.993
   to 1.027) and supply_pushing (at most +0.38 %). freq_20n at ff_hot has
   5.3 % margin. OUTI's THD at ff_hot, 2 nA is 8.1 % (RC3), which no row
