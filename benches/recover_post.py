@@ -15,6 +15,8 @@ from benches import osc_post, wave  # noqa: E402
 COLUMNS = wave.COLUMNS + ("vdd",)
 STILL = 1e-6                      # relative change of supply or I_O that ends the event
 DEAD = 100.0                      # settle_pct where the block does not oscillate after the event
+NOMINAL = 2.2e12                  # Hz per A of I_O, the fest of the benches
+BAND = (0.5, 2.0)                 # OUTI frequency over the nominal one, for a running block
 
 
 def event_end(record):
@@ -45,6 +47,11 @@ def figures(records):
     outputs = {name: wave.cycles(time, record[name][after], io) for name in ("outi", "outq")}
     crossings = outputs["outi"][0]
     alive = osc_post.alive(io, outputs)
+
+    # a relaxation far below the loop's frequency is no recovery
+    if alive:
+        ratio = wave.frequency(crossings) / (NOMINAL * io)
+        alive = BAND[0] <= ratio <= BAND[1]
     spread = 100 * max(wave.settle_spread(swings) for _, swings in outputs.values()) if alive else DEAD
 
     supply = wave.tail_mean(time, record["idd"][after])

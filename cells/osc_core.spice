@@ -160,13 +160,20 @@ XK1 VDD VSS x1 k1_ct pb pcas clamp
 * KA1 and KB1 hold a1 and b1 above about I_O/32. A diode driven to zero
 * current would let M5 or M6 pull the F tail, and with it the other diode, to VSS.
 XKA1 kap k1_ct a1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-* KAP and KAM return what KA1 supplies into b1, up to the I_O/2 of KAL. A
-* caught a1 stands for a negative input of the x integrator, so x must fall,
-* but with b1 dragged to its own catch through the F tail both inputs stall
-* and x and y run away.
+* KAP and KAM copy what KA1 supplies, up to the I_O of KAL, into kx. The KW
+* stack takes the first I_O/4 or so, and KXD and KX sink the rest from x1
+* itself. A caught a1 stands for a negative input of the x integrator, so x
+* must fall. The sink acts on x1 and not on b1: an a1 held below the F
+* tail's source t lets M5 conduct backwards, and M6 then drains b1 down to
+* its own catch. The stack keeps the sink off where mismatch lets KA1
+* conduct a little in normal running.
 XKAP kap kap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
-XKAM b1 kap km VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
-XKAL km pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XKAM kx kap km VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XKAL km pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
+XKW1 kw iob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XKW2 kx iob kw VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XKXD kx kx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XKX x1 kx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XKB1 VDD k1_ct b1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 
 * SECOND INTEGRATOR, y
@@ -184,6 +191,23 @@ XC2_2 x2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XC2_3 x2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XC2_4 x2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XK2 VDD VSS x2 k2_ct pb pcas clamp
+
+* CEILING ON x2
+* The CY2 stack copies about I(x2)/4 against the I_O of CR2, and CH2 takes the
+* excess once I(x2) passes about 4 I_O. CM2 copies it into cx, where the CV
+* stack takes about the first I_O/4 and CN2, CL2 sink the rest from x2.
+* After a fast fall of I_O, x2 holds the old bias, the divided currents of
+* its integrator shrink with I_O/I(x2) below what its charge mirror leaks,
+* and x2 winds up. The stacked copy keeps the idle draw near I_O/4.
+XCY2A cy x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XCY2B ch2 x2 cy VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XCR2 ch2 pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
+XCH2 ch2 ch2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XCM2 cx ch2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
+XCV1 cv iob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XCV2 cx iob cv VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XCN2 cx cx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XCL2 x2 cx VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 
 * F AND ITS GAIN CONTROL
 * GL limits the control branch to I_O/2 and GE, driven from the slow node gc,
@@ -306,6 +330,6 @@ XOQ OUTQ x2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * DUMMIES
 * The layout's dummy fingers, every terminal on their rail. eis::assemble prints
 * their count, which these lines must follow.
-XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=71 m=71
-XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=32 m=32
+XDUMN VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=76 m=76
+XDUMP VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=33 m=33
 .ends osc_core

@@ -57,7 +57,7 @@ Every rate is a ratio of currents referred to I_O through I(GD), so it
 scales with G as well. The reasons for the catches, the tail halves and the
 bias-free servo inputs are rows B5 to B9 of doc/design_review.rst.
 
-Three guards keep the loop out of dc states that it could not leave on its
+Four guards keep the loop out of dc states that it could not leave on its
 own once the supply or I_O moves while it runs:
 
 - Gain floor. LC, a one-finger replica of GE from VDD, is compared with the
@@ -76,29 +76,52 @@ own once the supply or I_O moves while it runs:
   ZH idles only about 30 mV inside VDD at 85 C, so ZL draws its off current
   from z in normal running (30 pA at ff_hot, 20 nA), which raises OUTI's THD
   there from 1.53 to 2.15 % (design review RC3, open).
-- Catch return. KA1's drain current returns into b1 through KAP and KAM, up
-  to the I_O/2 of KAL. A caught a1 stands for a negative input of the x
-  integrator, but the F tail drags b1 to its own catch, both inputs stall
-  and x and y run away (review row AL2's latch, reached at sf_cold, 2 nA and
-  3.6 V after any small change of the loads on pb or gd in our runs).
-  Without KAL the return winds the same state up after a fall of I_O in
-  10 us (design review RC1).
+- Catch sink. KA1's drain current is copied by KAP and KAM, up to the
+  I_O of KAL, into kx. The two-high stack KW1, KW2 on iob takes about the
+  first I_O/4, and the nfet mirror KXD, KX sinks the rest from x1. A caught
+  a1 stands for a negative input of the x integrator, so x must fall, and
+  the sink makes it fall whatever b1 does. The stack keeps the sink off
+  where mismatch lets KA1 conduct a little in normal running. Once x2 has wound up,
+  YA1 drags a1 below the F tail's source t, M5 conducts backwards and M6
+  drains b1 down to its own catch. Both inputs of the x integrator then sit
+  at their catches, x1 holds above 2 I_O, b2 starves and x2 winds up
+  further (review row AL2's state), so a current returned into b1 is
+  drained by M6 as well.
+- Ceiling on x2. The two-high stack CY2A, CY2B copies about I(x2)/4
+  against the I_O of CR2, and once I(x2) passes about 4 I_O the excess runs
+  through CH2 and CM2 into cx, where the stack CV1, CV2 takes about the
+  first I_O/4 and CN2, CL2 sink the rest from x2. After a fast fall of I_O, x2 keeps the charge of the old bias.
+  Its integrator's currents are divided by I(x2), so they shrink by the
+  ratio of the fall, below the leakage of that integrator's charge mirror,
+  and x2 winds up until YA1 drags a1 down and the state above follows.
+  Without the ceiling, after I_O fell from 20 to 1 nA at sf_cold, MA
+  carried 34 pA against PA's 4 pA while x2 rose (``python3
+  doc/studies/latch/currents.py`` on that run). The normal swing peaks
+  near 1.7 I_O. The stacked copy keeps the ceiling's idle draw near I_O/4.
 
 In normal running at tt none of the three acts. At 20 nA kl sits 18 mV below
 VDD with LP off, zm at 0.11 V against 0.57 V on iob, and KAP's gate 0.28 V
-closer to VDD than pb, which puts KA1 near 4 pA (``probe.py`` below on the
-osc bench's run folder). Together they draw about 0.63 I_O at 20 nA (the
-LS stack I_O/8 and ZY's I(z)/2 of about I_O/2), which is the 13.8 nA that
-idd_20n rose by at tt (0.868 against 0.854 uA).
+closer to VDD than pb (``probe.py`` below on the osc bench's run folder).
+KA1 carries 16 to 34 pA there, which the KW stack takes, so KX sinks
+0.6 pA from x1, and CL2 as much from x2. At 85 C their own off currents
+are the larger part, 27 pA each at ff_hot at 2 and at 20 nA, as large as
+ZL's on z (``python3
+doc/studies/latch/currents.py`` on the osc bench's run folders, over its
+last cycles). The guards draw about 0.9 I_O at 20 nA
+(the LS stack I_O/8, ZY's copy of about I_O/2 and the CY2 stack's of about
+I_O/4), which is the 18 nA that idd_20n rose by at tt (0.872 against
+0.854 uA).
 
 benches/recover.sp runs the block normally for 60 cycles and then moves its
-supply or I_O (five events, listed in the deck), or powers it up in 1 us,
-and benches/recover_post.py prints the whole OUTI cycles after the event and
-the spread of the last 10 swings of both outputs. The rows recover_settle
-and recover_cycles of signoff/osc.toml hold them to row 3's 5 % over at
-least 120 cycles. On the schematic (``signoff sim signoff/osc.toml recover
---schematic``) all 25 points settle, at most 0.19 % (ss_cold, supply from
-3.6 to 3.0 V in 1 ms), with 151 to 338 cycles after the event.
+supply or I_O or interrupts both for 20 us, or powers it up in 1 us or with
+I_O 25 periods after the supply (ten events, listed in the deck), and
+benches/recover_post.py prints the whole OUTI cycles after the event and
+the spread of the last 10 swings of both outputs. The recover rows of
+signoff/osc.toml hold them to row 3's 5 % over at least 120 cycles. On the
+schematic, all ten events at the five corners (``signoff sim
+signoff/osc.toml recover --schematic --at event=1,2,3,4,5,6,7,8,9,10``)
+settle, at most 0.28 % (sf_cold, brown-out at 20 nA), with 151 to 336
+cycles after the event.
 ``python3 doc/studies/recover/probe.py RUN_FOLDER`` reruns one such run with
 the inner nets saved and prints them.
 
@@ -121,29 +144,30 @@ Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
 ========  ========  ==========  ===========  ==========  =====  ======  ========
-tt        2         4.33        2.37 / 1.14  0.16        1.48   0.57    0.35
-tt        20        42.75       1.68 / 1.55  0.09        1.36   0.52    0.50
-tt        200       431.0       1.96 / 2.16  0.05        1.44   0.56    0.54
-ss_cold   2         6.24        1.47 / 1.62  0.13        1.61   0.62    0.37
-ss_cold   20        61.62       2.21 / 2.34  0.22        1.51   0.58    0.50
-ss_cold   200       624.7       2.58 / 2.89  0.21        1.60   0.61    0.52
-ff_hot    2         3.04        8.11 / 3.12  0.16        1.22   0.47    0.56
-ff_hot    20        31.58       2.15 / 1.25  0.24        1.27   0.49    0.48
-ff_hot    200       320.2       1.77 / 1.78  0.20        1.35   0.52    0.51
-sf_cold   2         6.20        1.70 / 1.71  0.11        1.68   0.65    0.35
-sf_cold   20        61.19       2.43 / 2.49  0.27        1.56   0.60    0.47
-sf_cold   200       620.4       2.79 / 3.05  0.07        1.65   0.63    0.51
-fs_hot    2         3.18        2.02 / 0.68  2.15        1.28   0.49    0.34
-fs_hot    20        31.94       1.59 / 1.07  0.63        1.23   0.47    0.48
-fs_hot    200       322.5       1.70 / 1.71  0.34        1.31   0.50    0.52
+tt        2         4.31        2.39 / 1.12  0.06        1.48   0.57    0.36
+tt        20        42.47       1.69 / 1.53  0.12        1.36   0.52    0.50
+tt        200       427.6       1.97 / 2.16  0.15        1.44   0.55    0.54
+ss_cold   2         6.21        1.48 / 1.59  0.08        1.61   0.62    0.38
+ss_cold   20        61.14       2.21 / 2.33  0.03        1.51   0.58    0.50
+ss_cold   200       618.9       2.58 / 2.86  0.21        1.59   0.61    0.53
+ff_hot    2         3.02        8.13 / 3.15  0.18        1.24   0.48    0.54
+ff_hot    20        31.41       2.17 / 1.25  0.26        1.27   0.49    0.49
+ff_hot    200       318.1       1.77 / 1.77  0.18        1.35   0.52    0.52
+sf_cold   2         6.16        1.71 / 1.69  0.18        1.68   0.65    0.36
+sf_cold   20        60.71       2.44 / 2.47  0.20        1.56   0.60    0.48
+sf_cold   200       614.6       2.81 / 3.03  0.21        1.64   0.63    0.52
+fs_hot    2         3.17        2.03 / 0.68  1.85        1.29   0.50    0.35
+fs_hot    20        31.77       1.56 / 1.08  0.65        1.23   0.47    0.48
+fs_hot    200       320.3       1.75 / 1.70  0.34        1.31   0.50    0.53
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 
-- Every binding row is met on the schematic at the five corners, for a
-  power-up with I_O arriving with the supply: freq_20n (31.58 to 61.62 kHz), settle at 2, 20 and 200 nA (at most 2.15 %),
-  thd_20n (at most 2.49 %), idd_20n (0.860 to 0.876 uA), tune_slope (0.993
-  to 1.027) and supply_pushing (at most +0.38 %). freq_20n at ff_hot has
-  5.3 % margin. OUTI's THD at ff_hot, 2 nA is 8.1 % (RC3), which no row
-  bounds.
+- Every binding row is met on the schematic at the five corners, for the
+  osc bench's power-up with I_O arriving with the supply: freq_20n (31.41
+  to 61.14 kHz), settle at 2, 20 and 200 nA (at most 1.85 %), thd_20n (at
+  most 2.47 %), idd_20n (0.865 to 0.880 uA), tune_slope (0.993 to 1.026) and
+  supply_pushing (at most +0.39 %). freq_20n at ff_hot has 4.7 % margin, 0.6 % less
+  than without the x2 ceiling, whose devices load x2. OUTI's THD at ff_hot, 2 nA is 8.1 %
+  (RC3), which no row bounds.
 - The bench's g_reg reads the tail through XGL's triode drop and overstates
   it: at tt, 20 nA the tail is 0.97 I_O against 1.37 printed
   (``python3 doc/studies/bench_figures/compare.py``, doc/studies/bench_figures.rst).
@@ -156,18 +180,16 @@ fs_hot    200       322.5       1.70 / 1.71  0.34        1.31   0.50    0.52
   doc/studies/regulated_build/runs.py corners final``), which was not rerun.
   At ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
   ones, so at fs_hot, 2 nA its 16-cycle FFT window starts before the block
-  has settled to 1 % (its settle figure is 2.1 %).
-- Stretch rows on the schematic: THD at 20 nA is at most 2.49 %, above the
-  2 % stretch at ss_cold, sf_cold and now ff_hot (2.15 %, RC3), and 1 nA
-  settles at every corner (at most 4.02 %, fs_hot).
+  has settled to 1 % (its settle figure is 1.85 %).
+- Stretch rows on the schematic: THD at 20 nA is at most 2.47 %, above the
+  2 % stretch at ss_cold, sf_cold and ff_hot (2.17 %, RC3), and 1 nA
+  settles at every corner (at most 3.66 %, fs_hot).
 
 Mismatch at tt, 20 nA, 30 seeds (``signoff sim signoff/osc.toml osc
---schematic``): 23 samples fall inside the frequency window, 21 settle
-within 5 % and 26 of 56 THD values are at most 5 %. The others die or clip.
+--schematic``): 25 samples fall inside the frequency window, 25 settle
+within 5 % and 25 of 57 THD values are at most 5 %. The others die or clip.
 Before the guards the same run gave 23, 23 and 33 of 55, so the guards
-cost yield under mismatch. With the catch return unlimited (KAL left out)
-the run gave 25, 25 and 39 of 56, but that schematic latches after a fall
-of I_O in 10 us (design review RC1). The failing samples have
+gain samples that run and lose THD yield. The failing samples have
 large integrator offsets: the F cell divides its slope by 1 + z, and z
 follows the dc of x, which is b2 (B9), and a large y offset clips a state
 at its clamp. freq_20n_mc, settle_20n_mc and thd_20n_mc stay open.
@@ -191,9 +213,10 @@ the drivers turned off instead, which counts their off-state channels, the
 figures are 69 and 3.4 pA; their own junctions were not separated.
 
 On the extracted netlist the block does not work. With the guards,
-``signoff run signoff/osc.toml`` finds it dead at 20 nA at every corner,
-latched with 10.2 uA at ss_cold, and no recover point settles; signoff/pending
-gives every row's figures. The runs below were made before the guards. ``python3
+``signoff sim signoff/osc.toml osc --at io=20n --samples 0`` finds it dead
+at 20 nA at four corners and relaxing at 20.0 kHz at ff_hot, far below the
+window, with 0.945 to 0.987 uA and no latch; signoff/pending gives every
+row's figures from the signoff run. The runs below were made before the guards. ``python3
 doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
 extraction as signoff simulates it) oscillates at 1 of 15 points, and at
 tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and

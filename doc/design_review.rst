@@ -40,8 +40,21 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   requirements and the change, before it was committed. Its report is
   doc/reviews/layout_change.md and its scripts are in
   doc/studies/review_layout. B1 to B4 were found while the layout was built.
-- RS1 was found by running the block through supply and I_O steps
-  (benches/recover.sp).
+- RS1 and RS2 were found by running the block through supply and I_O
+  steps, brown-outs and late I_O (benches/recover.sp).
+- LC1 to LC7 come from the review of the catch sink on x1, given only the
+  requirements and the change, before it was committed and before the KW
+  stack, the I_O limit of KAL and the x2 ceiling were added. Its report is
+  doc/reviews/latch_change.md and its scripts are in
+  doc/studies/review_latch. It simulated the schematic only. The rows give
+  the reruns of its commands on the committed schematic.
+- LC2-1 to LC2-3 come from the review of the catch sink with the KW stack
+  and the x2 ceiling, given only the requirements and the change, before it
+  was committed and before KAL was raised from I_O/2 to I_O. Its report is
+  doc/reviews/latch_change2.md and its script is
+  doc/studies/review_latch2/runs.py. It simulated the schematic only. The
+  rows give the reruns on the committed schematic with
+  doc/studies/review_latch/runs.py.
 - RC1 to RC4 come from the review of the guard change (gain floor, z
   ceiling, catch return), given only the requirements and the change, before
   the limit KAL and the stacked ZN and ZL were added. Its report is
@@ -332,8 +345,8 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - AL2
      - A dc latch with both states far above their bias: ss_cold seed 19 draws 15.3 uA at 20 nA with x1 at 0.811 V, x2 at 1.029 V and no oscillation. signoff's sample runs show the same at ss_cold seeds 13 and 19, sf_cold seed 19 and fs_hot seed 13. Every clamp in the cell acts from below.
      - high
-     - KAP and KAM return the a1 catch's current into b1, so a caught a1 drives x down. ss_cold seed 19 now oscillates at 65.7 kHz with 0.881 uA. The extracted layout's latch at the cold corners is not rerun here.
-     - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19``. Open as review:high_state_latch.
+     - KAP and KAM copy the a1 catch's current, up to I_O, and KXD and KX sink what the KW stack leaves (beyond about I_O/4) from x1, so a caught a1 drives x down. A ceiling holds x2 below about 4 I_O. None of the four samples latches now: ss_cold and sf_cold seed 19 oscillate at 72.34 and 72.52 kHz with 0.963 and 0.971 uA and 6.5 to 8.9 % THD, and ss_cold and fs_hot seed 13 clip at 41.5 and 26.0 kHz with 35 to 57 % THD. The extracted layout at the cold corners is in signoff/pending.
+     - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19`` and the same for the other three, and the recover rows.
    * - AL3
      - The loop locks into a clipped cycle with G below its maximum: tt seed 9 runs at 30.2 kHz with 22 % and 38 % THD and headroom 0.014 after 120 cycles, at 0.46 of G_max. The rectifier reads F's output, which saturates, so a clipping state does not raise the reading.
      - high
@@ -407,13 +420,18 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - RS1
      - While running, a supply fall or I_O from 20 to 2 nA stops the block for good at every corner.
      - high
-     - Gain floor, z ceiling, a1 catch returned into b1.
+     - Gain floor, z ceiling, a1 catch sunk from x1.
      - recover_settle, recover_cycles, ``signoff sim signoff/osc.toml recover --schematic``
+   * - RS2
+     - After 60 cycles, I_O from 20 to 2 nA in 1 us latches or stops the block at every corner, and a 20 us brown-out (sf_cold, 200 nA) or an I_O 25 periods late (ss_cold, 2 nA) latches it.
+     - high
+     - The a1 catch's current beyond about I_O/4 is sunk from x1 by KXD and KX instead of returned into b1, which M6 drains once a1 falls below the F tail's source, and a ceiling sinks from x2 above about 4 I_O.
+     - The recover rows at events 6 to 10, ``signoff sim signoff/osc.toml recover --schematic --at event=6,7,8,9,10``: all settle at the five corners.
    * - RC1
      - I_O from 20 to 2 nA in 10 us at tt: a1 is caught, x2 winds up and the block draws 59.3 uA with no oscillation. The unlimited catch return feeds the wind-up.
      - high
-     - KAL limits the return to I_O/2. At sf 85 C, 3.3 V (a crossing, not one of the five corners) the same step still ends in a latch of 718 uA, as it did before the guards (744 uA) and with any one guard removed.
-     - ``python3 doc/studies/review_recover/runs.py change tt,ff_hot,sf_cold,sf_hot step_20_2``: settles at tt, ff_hot and sf_cold (0.00 %), latched at sf_hot; ``runs.py before,no_return,no_ceiling,no_floor sf_hot step_20_2`` for the others. Open as review:fast_io_fall.
+     - KAL limits the catch's copy to I_O, the copy is sunk from x1 and a ceiling holds x2 (RS2). The step now settles at sf 85 C, 3.0, 3.3 and 3.6 V, where it latched with 718 uA while the copy went into b1.
+     - ``python3 doc/studies/review_latch/runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 io_20_2_10`` (at most 0.08 %), and the recover rows at events 6 and 7.
    * - RC2
      - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
      - high
@@ -427,5 +445,55 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - RC4
      - I_O from 20 to 1 nA in 10 us at tt ends in the same wind-up, at 151 uA.
      - medium
-     - KAL, as for RC1.
-     - ``python3 doc/studies/review_recover/runs.py change tt,ff_hot,sf_cold step_20_1``: settles at all three (0.00 %).
+     - KAL, as for RC1, and the x2 ceiling.
+     - ``python3 doc/studies/review_latch/runs.py recover change tt,ff_hot,sf_cold io_20_1_10``: settles at all three (at most 0.04 %). The schematic between the catch sink with the KW stack and the x2 ceiling latched here at sf_cold (229 uA).
+   * - LC1
+     - I_O from 200 to 2 nA in 1 us latches at tt, ss_cold, sf_cold and fs_hot (25 to 129 uA) with the catch sink alone. x1 stays low, and x2 winds up because its integrator's currents, divided by I(x2), fall below its charge mirror's leakage.
+     - high
+     - The x2 ceiling (CY2A, CY2B, CR2, CH2, CM2, CV1, CV2, CN2, CL2) sinks from x2 above about 4 I_O.
+     - ``python3 doc/studies/review_latch/runs.py recover change tt,ss_cold,ff_hot,sf_cold,fs_hot io_200_2``: settles at all five (at most 0.01 %, 162 to 337 cycles).
+   * - LC2
+     - I_O from 100 to 2 nA in 1 us latches at fs_hot (13.5 uA), the state of LC1.
+     - high
+     - The x2 ceiling.
+     - ``runs.py recover change fs_hot,sf_hot_3v0 io_100_2``: settles at both (0.00 %, 168 and 190 cycles).
+   * - LC3
+     - Event 6 at sf 85 C, 3.0 V ends dead (0.077 uA, kl 1.83 V) with the catch sink, where the catch return into b1 settled.
+     - high
+     - The KW stack keeps the sink off in normal running, and the x2 ceiling.
+     - ``runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 event6,event3,io_20_2_10``: event 6 and the 10 us fall settle at 85 C and 3.0, 3.3 and 3.6 V (at most 0.08 %, 191 cycles); event 3 stays dead there (RC2).
+   * - LC4
+     - More KAL current did not clear LC1, because the sink acts on x1 while x2 holds the latch.
+     - medium
+     - The x2 ceiling acts on x2. KAL is raised to I_O for LC2-2.
+     - As LC1.
+   * - LC5
+     - I_O from 20 to 1 nA in 1 us (the stretch current) latches at ss_cold and sf_cold (251 and 217 uA).
+     - medium
+     - The x2 ceiling, and KAL at I_O (LC2-2).
+     - ``runs.py recover change tt,ss_cold,sf_cold,fs_hot io_20_1``: settles at all four (at most 0.06 %).
+   * - LC6
+     - After 200 to 2 nA in 1 us at ff_hot the block settles only 119 cycles before the record ends, against 120 for the recover rows.
+     - low
+     - The x2 ceiling shortens the recovery.
+     - As LC1: 162 cycles at ff_hot.
+   * - LC7
+     - KX's off current is a standing sink on x1 at 85 C, 3.2 % of I_O at ff_hot 1 nA and 1.7 % at 2 nA, with no effect on f, THD or settling in normal running.
+     - low
+     - None. A stacked sink would weaken the catch sink by the same factor.
+     - ``python3 doc/studies/latch/currents.py`` on the osc bench's run folders: 27 pA at ff_hot at 2 and 20 nA. Named in README.
+   * - LC2-1
+     - With KAL at I_O/2, event 6 at tt ends dead (0.094 uA): the x2 ceiling holds x2 near 4 I_O while the KW stack takes nearly all of the catch copy, so KX sinks 0.009 I_O.
+     - high
+     - KAL raised to I_O, so the copy exceeds the stack's I_O/4.
+     - ``signoff sim signoff/osc.toml recover --schematic --at event=1,2,3,4,5,6,7,8,9,10``: all 50 points settle.
+   * - LC2-2
+     - The same dead state after 100 to 2 nA and after three round trips 20 to 2 nA at tt, and after 20 to 1 nA at tt, ss_cold, sf_cold and fs_hot.
+     - high
+     - As LC2-1.
+     - ``runs.py recover change tt io_100_2,bounce_20_2_3`` (0.01 %) and ``runs.py recover change tt,ss_cold,sf_cold,fs_hot io_20_1`` (at most 0.06 %).
+   * - LC2-3
+     - CL2's off current is a standing sink on x2 at 85 C, 2.7 % of I_O at ff_hot 1 nA and 1.4 % at 2 nA.
+     - low
+     - None, as LC7.
+     - ``python3 doc/studies/latch/currents.py`` on the osc bench's run folders: 27 pA at ff_hot at 2 and 20 nA. Named in README.

@@ -27,11 +27,13 @@ eis::assemble stacks nine bands, bottom first.
      - F tails (TA, TB, NZ), the output pair and the copy pair with their
        tails (TO, M5, M6, TS, M5S, M6S), and the control group: the control
        diode GD with HN, TH, FS and R, the proportional path (NK, NKO), the
-       servo input diodes (MSA, MSB) and KS, KD of the control clamp
+       servo input diodes (MSA, MSB), KS, KD of the control clamp and the
+       gain floor's stack (LS1 to LS4, LL)
      - 2 nfet
    * - 2
      - rectifier and detector (HP, H5, H6, P5, P6, FA, FB, KF5, KF6, Q5,
-       Q6, LA, D5, D6) and gain control (GL, GE, EC1 to EC4)
+       Q6, LA, D5, D6), gain control (GL, GE, EC1 to EC4) and the pfets of
+       the guards (LC, LP, ZR, ZH, ZM, KAP, KAM, KAL, CR2, CH2, CM2)
      - 2 pfet
    * - 3
      - C_C (4 units, gc)
@@ -48,8 +50,10 @@ eis::assemble stacks nine bands, bottom first.
        pfet cascodes
      - 2 pfet
    * - 7
-     - F bias stacks, the first integrator's loop, the servo loop with the
-       start-up clamp ZC, ZD, and the second integrator's loop
+     - F bias stacks with the catch sink (KW1, KW2, KXD, KX), the first
+       integrator's loop, the servo loop with the start-up clamp ZC, ZD and
+       the z ceiling's nfets, the second integrator's loop and the x2
+       ceiling's nfets (CY2A, CY2B, CV1, CV2, CN2, CL2)
      - 3 nfet
    * - 8
      - input and cascode bias, F stages A and B, state clamps with KA1 and
@@ -70,8 +74,8 @@ without moving x1 and x2 away from the field. The MiM bottom plates join
 VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
 ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 191.04 by 369.12 um before the ring (printed by eis::assemble
-in ``make build/gds/osc_core.gds``) and 71596 um2 with it (osc_core.area_um2
+The block is 193.92 by 375.84 um before the ring (printed by eis::assemble
+in ``make build/gds/osc_core.gds``) and 73981 um2 with it (osc_core.area_um2
 of ``signoff run signoff/osc.toml``),
 against 185.28 by 266.88 um and 50319 um2 for the block without the
 amplitude loop.
@@ -89,11 +93,11 @@ Checks
      - 0 errors
      - ``make drc``, and signoff's drc (KLayout and Magic)
    * - LVS with sizes and ports
-     - unique match, no property errors, 169 devices after netgen's
-       parallel merge; signoff counts 165 devices and 5 ports in port order
+     - unique match, no property errors, 182 devices after netgen's
+       parallel merge; signoff counts 178 devices and 5 ports in port order
      - ``make lvs``, and signoff's lvs with osc_core/port_order
    * - ring
-     - closed ptap ring (tap, li, metal 1) around 653 devices
+     - closed ptap ring (tap, li, metal 1) around 674 devices
      - ``make ring``
    * - LEF
      - five pins, every other metal under OBS, views/osc_core.lef equal to
@@ -106,7 +110,7 @@ The layout builds from source in 4.0 s (``make build/gds/osc_core.gds``,
 which also writes the LVS netlist and the LEF), DRC and LVS take 3.0 s
 together and ``make reduced`` 5.1 s, each on one core.
 
-The schematic carries the layout's 71 nfet and 32 pfet dummy fingers, as
+The schematic carries the layout's 76 nfet and 33 pfet dummy fingers, as
 printed by eis::assemble, on two lines with every terminal on the rail,
 because netgen keeps shorted devices.
 
@@ -114,8 +118,8 @@ Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 653 finger
-instances merged by tools/merge_fingers.py into 165 devices (``make
+from ``signoff extract signoff/extract.toml osc_core``, with the 674 finger
+instances merged by tools/merge_fingers.py into 178 devices (``make
 reduced``). Each device is written as one unit finger with ``mult=N m=N``.
 The kit takes the model bin and the narrow-width term of its vth shift from
 an instance's total w, so a form of w=N*unit nf=N does not simulate like N
@@ -124,10 +128,10 @@ schematic, and the control nets keep their names gm, gc and gd, which the
 osc bench probes.
 
 ``python3 -m analysis.branch_currents`` holds the schematic against this
-netlist at its dc point (tt, 27 C, 20 nA). All 165 device groups, the
-three terminal currents and 101 net voltages agree within the tool's limits,
+netlist at its dc point (tt, 27 C, 20 nA). All 177 device groups, the
+three terminal currents and 106 net voltages agree within the tool's limits,
 the worst group by 0.042 % (KF5). The same run's transient of the schematic
-gives 42.745 kHz with and without ngbehavior=hsa.
+gives 42.468 kHz with and without ngbehavior=hsa.
 
 The comparison of flat and merged netlists and the bench timings on them
 were made on the block without the amplitude loop (565 fingers, 113
@@ -139,8 +143,7 @@ Wiring on the integrating nodes
 ``python3 -m analysis.node_cap build/extracted/osc_core.spice x1=2p x2=2p
 z=2p gc=2p`` sums every extracted capacitor on a net after ``make
 reduced``. The earlier figures are from the same command on the layout
-before the gain floor, the z ceiling and the catch return were added
-(commit 0673457).
+before the guards were added (commit 0673457).
 
 .. list-table::
    :header-rows: 1
@@ -152,26 +155,27 @@ before the gain floor, the z ceiling and the catch return were added
      - without the MiM plate overlap
    * - x1
      - 230.5 fF
-     - 231.2 fF
-     - 11.6 %
-     - 149.1 fF, 7.5 %
+     - 235.5 fF
+     - 11.8 %
+     - 153.4 fF, 7.7 %
    * - x2
      - 223.4 fF
-     - 223.1 fF
-     - 11.2 %
-     - 141.0 fF, 7.0 %
+     - 228.0 fF
+     - 11.4 %
+     - 145.9 fF, 7.3 %
    * - z
      - 200.1 fF
-     - 203.8 fF
+     - 204.7 fF
      - 10.2 %
-     - 121.7 fF, 6.1 %
+     - 122.6 fF, 6.1 %
    * - gc
      - 169.2 fF
-     - 175.7 fF
+     - 176.4 fF
      - 8.8 %
-     - 93.6 fF, 4.7 %
+     - 94.3 fF, 4.7 %
 
-z gained 3.7 fF from the ceiling's devices and x1 0.7 fF, and x1, x2 and
+z gained 4.6 fF from its ceiling's devices, x1 5.0 fF, most of it from
+the catch sink KX, and x2 4.6 fF from its ceiling, and x1, x2 and
 z are still over the 10 % of C that the plan allows, so layout:node_cap
 stays open. Of each figure 82.1 fF is the metal 4 over metal 3 overlap under the
 four MiM top plates, 20.52 fF a unit from Magic's extraction of the leaf

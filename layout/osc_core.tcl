@@ -31,10 +31,11 @@ eis::devices -block osc_core -name gain -dev $pfet -grid 3x2 -devices {
     {ec1 gc VDD 1} {ec2 gc ec1 1} {ec3 gc ec2 1} {kn gc ec3 1}
 }
 
-# GAIN FLOOR, Z CEILING AND CATCH RETURN
-eis::devices -block osc_core -name guards -dev $pfet -grid 5x2 -devices {
+# GAIN FLOOR, Z CEILING, CATCH COPY AND x2 CEILING
+eis::devices -block osc_core -name guards -dev $pfet -grid 8x2 -devices {
     {kl gc VDD 1} {lp kl gc 1}
-    {zh pb VDD 2} {zh zh VDD 1} {zm zh VDD 1} {kap kap VDD 1} {b1 kap km 1} {km pb VDD 1}
+    {zh pb VDD 2} {zh zh VDD 1} {zm zh VDD 1} {kap kap VDD 1} {kx kap km 1} {km pb VDD 2}
+    {ch2 pb VDD 2} {ch2 ch2 VDD 1} {cx ch2 VDD 1}
 }
 
 # INPUT, CASCODE BIASES, STATE COPIES, CLAMPS, F STAGES
@@ -67,7 +68,7 @@ eis::devices -block osc_core -name servo_cascodes -dev $nfet -grid 6x2 -devices 
     {sv_s sv_dd VSS 2} {sv_pa nc2 sv_ca 2} {sv_dd nc2 sv_cd 8}
 }
 
-# TRANSLINEAR LOOPS, Z START-UP CLAMP, F BIAS
+# TRANSLINEAR LOOPS, Z START-UP CLAMP, F BIAS, CATCH SINK ON x1
 eis::devices -block osc_core -name i1_loop -dev $nfet -grid 12x3 -devices {
     {i1_ca a1 i1_s 8} {x1 b1 i1_s 8} {i1_cd x1 i1_s 20}
 }
@@ -78,9 +79,14 @@ eis::devices -block osc_core -name servo_loop -dev $nfet -grid 6x3 -devices {
     {sv_ca sa sv_s 2} {z sb sv_s 2} {sv_cd z sv_s 8} {zk z VSS 1} {VDD zk z 1}
     {zh z VSS 1} {zm zm VSS 1} {z zm VSS 1}
 }
-eis::devices -block osc_core -name f_bias -dev $nfet -grid 9x3 -devices {
+# x2 CEILING
+eis::devices -block osc_core -name x2_ceiling -dev $nfet -grid 2x3 -devices {
+    {cy x2 VSS 1} {ch2 x2 cy 1} {cv iob VSS 1} {cx iob cv 1} {cx cx VSS 1} {x2 cx VSS 1}
+}
+eis::devices -block osc_core -name f_bias -dev $nfet -grid 10x3 -devices {
     {VDD f_vgg f_w 4} {f_nz f_vg f_nzm 4} {f_xin nc2 f_xfm 2} {f_pz nc2 f_zcm 2}
     {f_vgg f_vgg f_vg 8} {f_vg f_vg f_vgr 4} {f_vgr f_vgr VSS 1}
+    {kw iob VSS 1} {kx iob kw 1} {kx kx VSS 1} {x1 kx VSS 1}
 }
 
 # PFET SOURCES, MIRRORS AND CASCODES
@@ -120,7 +126,7 @@ eis::assemble -block osc_core -bands {
     {servo_cascodes i1_cascodes i2_cascodes}
     {sources}
     {mirrors startup f_mirror source_cascodes}
-    {f_bias i1_loop servo_loop i2_loop}
+    {f_bias i1_loop servo_loop i2_loop x2_ceiling}
     {bias stage_a stage_b clamps copies}
     {c_z c_int}
 } -sensitive {x1 x2 z gc}

@@ -34,7 +34,7 @@ def growth_for(target):
 
 
 def record(folder, after=130, growth=0.0, dead=False, lag=0.0, moved="vdd", late=None,
-           columns=None, name="recover.txt"):
+           columns=None, name="recover.txt", ratio=1.0):
     """Ring before and after a supply or I_O step, written as the bench's wrdata
     record. After the event each cycle of OUTI grows by `growth`, OUTQ by `lag`
     more, and `dead` lets both decay to nothing."""
@@ -44,11 +44,20 @@ def record(folder, after=130, growth=0.0, dead=False, lag=0.0, moved="vdd", late
     cycles = np.clip(F * (time - stop), 0, None)
     rate = (1 - 0.3) ** cycles if dead else (1 + growth) ** cycles
     envelope = SHARE * IO * rate
-    phase = 2 * math.pi * F * time
+    # after the event the ring runs at `ratio` times the nominal frequency
+    phase = 2 * math.pi * F * (np.minimum(time, stop) + ratio * np.clip(time - stop, 0, None))
 
     ramp = np.clip((time - start) / EDGE, 0, 1)
     vdd = 3.6 - 0.3 * ramp if moved in ("vdd", "both") else np.full_like(time, 3.3)
     io = IO * (2 - ramp) if moved in ("io", "both") else np.full_like(time, IO)
+    if moved == "brownout":
+        # supply and I_O at 0 from start to stop, back at once
+        off = (time >= start) & (time < stop)
+        vdd = np.where(off, 0.0, vdd)
+        io = np.where(off, 0.0, io)
+    if moved == "late_io":
+        # I_O absent up to stop, as in a power-up with I_O after the supply
+        io = np.where(time < stop, 0.0, io)
     if late == "vdd":
         vdd = vdd + 0.1 * (time <= stop + 5 / F)
     if late == "io":
@@ -99,6 +108,14 @@ def test_worse_output_is_printed(tmp_path, growth, lag):
     assert post(record(tmp_path, growth=growth, lag=lag))["settle_pct"] == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("ratio", [0.49, 0.51, 1.99, 2.01])
+def test_frequency_band(tmp_path, ratio):
+    # the record runs at F = 2.2e12 I_O before the event and at ratio times it after
+    figures = post(record(tmp_path, after=int(130 / ratio), ratio=ratio))
+    inside = recover_post.BAND[0] <= ratio <= recover_post.BAND[1]
+    assert (figures["settle_pct"] == 100.0) != inside
+
+
 def test_dead_after_event(tmp_path):
     figures = post(record(tmp_path, dead=True))
     assert figures["settle_pct"] == 100.0
@@ -116,6 +133,12 @@ def test_cycles_counted_after_event_only(tmp_path, after):
 
 @pytest.mark.parametrize("moved", ["vdd", "io", "both"])
 def test_event_of_either_input(tmp_path, moved):
+    assert post(record(tmp_path, after=125, moved=moved))["cycles"] in (124, 125)
+
+
+@pytest.mark.parametrize("moved", ["brownout", "late_io"])
+def test_event_ends_when_supply_and_io_return(tmp_path, moved):
+    # a count from the start of the brown-out or from t = 0 would print about 185
     assert post(record(tmp_path, after=125, moved=moved))["cycles"] in (124, 125)
 
 

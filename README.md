@@ -100,13 +100,13 @@ cells/osc_core.spice is the block's schematic, `.subckt osc_core VDD VSS IO OUTI
 | OUTI | current output | in-phase output, I(x)/2 into the pin |
 | OUTQ | current output | quadrature output, I(y)/2 into the pin |
 
-The block regulates its own loop gain. The F cell's tail copies a control branch whose exponential device is driven from a slow node gc on its own 2 pF capacitor, limited to G_max = 2.6 by the cell's ratio. A copy of F's output is rectified into two halves: their difference drives an offset servo that sets F's reference z, and their sum charges gc against a reference that is a ratio of I_O, with a proportional path into the control diode beside it. Three guards act after a supply or control change: a gain floor pulls gc down once a replica of the control device carries less than I_O/8, a ceiling sinks from z once I(z) passes 2 I_O, and the current of the a1 catch returns into b1, so that a caught a1 drives x down. With them the block settles again after each of the recover bench's five events at the five corners (below). They do not cover every change. After a fall of I_O within 10 us the block can stop or latch, at fs_hot, tt and sf_cold, and at sf 85 C (design review RC1). After a 20 us brown-out it can latch (sf_cold, 200 nA). An I_O that arrives after the supply can latch it (ss_cold, 2 nA). At sf 85 C a supply fall at 2 nA leaves it dead (RC2). None of the guards acts in normal running, except that at 85 C the ceiling's sink draws its off current from z, which raises THD (RC3). doc/analysis.rst describes the loop, its figures at the five corners and what stays open.
+The block regulates its own loop gain. The F cell's tail copies a control branch whose exponential device is driven from a slow node gc on its own 2 pF capacitor, limited to G_max = 2.6 by the cell's ratio. A copy of F's output is rectified into two halves: their difference drives an offset servo that sets F's reference z, and their sum charges gc against a reference that is a ratio of I_O, with a proportional path into the control diode beside it. Four guards act after a supply or control change: a gain floor pulls gc down once a replica of the control device carries less than I_O/8, a ceiling sinks from z once I(z) passes 2 I_O, the current of the a1 catch beyond about I_O/4, up to I_O, is sunk from x1, so that a caught a1 drives x down, and a ceiling sinks from x2 once I(x2) passes about 4 I_O. With them the block settles again after each of the recover bench's ten events at the corners where the rows hold them (below): supply steps, falls of I_O within 1 us and over 1 ms, brown-outs, and power-ups in 1 us or with I_O arriving late. They do not cover every change: at sf 85 C, a crossing of the stated ranges, a supply fall from 3.6 to 3.0 V in 10 ms at 2 nA leaves the block dead (design review RC2). None of the guards acts in normal running, except that at 85 C the sinks on z, x1 and x2 draw their off currents, 27 to 29 pA each at ff_hot, and the one on z raises THD there (RC3). doc/analysis.rst describes the loop, its figures at the five corners and what stays open.
 
 layout/osc_core.tcl draws the block whole from the library (doc/osc_core_layout.rst), ringed with ptap, DRC and LVS clean with the ports in the order above. The schematic's two dummy lines carry the layout's dummy fingers. Every kit device in cells/ is written as the extracted netlist writes it, one unit finger with `mult=N m=N`, and `python3 -m analysis.branch_currents` holds the schematic's dc branch currents against the extracted netlist within 1 %, with and without ngbehavior=hsa.
 
-benches/osc.sp ramps the supply and I_O together from 0 over two nominal periods, holds both, and runs 60 cycles of the nominal frequency. I_O must arrive with the supply: an I_O that arrives after it can latch the block (ss_cold, 2 nA). benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ, over the last 16 periods), idd_ua, g_reg, g_frac and headroom (doc/studies/bench_figures.rst), and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
+benches/osc.sp ramps the supply and I_O together from 0 over two nominal periods, holds both, and runs 60 cycles of the nominal frequency. A power-up with I_O arriving later is event 10 of the recover bench. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ, over the last 16 periods), idd_ua, g_reg, g_frac and headroom (doc/studies/bench_figures.rst), and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
 
-benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). benches/recover.sp runs the block for 60 cycles and then moves the supply or I_O while it runs, or powers it up in 1 us (five events, listed in the deck), and benches/recover_post.py prints the whole OUTI cycles after the event, the spread of the last 10 swings and the supply current. The rows recover_settle and recover_cycles of signoff/osc.toml, which are the project's own and not in the locked specification, hold every event at every corner to row 3's 5 % over at least 120 cycles. The post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py.
+benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). benches/recover.sp runs the block for 60 cycles and then moves the supply or I_O while it runs or interrupts both, or powers it up in 1 us or with I_O late (ten events, listed in the deck), and benches/recover_post.py prints the whole OUTI cycles after the event, the spread of the last 10 swings of both outputs and the supply current. It counts the block as dead (settle_pct = 100) where either output stops or OUTI runs outside 0.5 to 2 times the nominal 2.2e12 I_O. The recover rows of signoff/osc.toml, which are the project's own and not in the locked specification, hold each event to row 3's 5 % over at least 120 cycles: the supply steps, the power-up in 1 us and the falls of I_O at the five corners, the brown-outs and the late I_O at the corners named in the file. The post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py.
 
 The behavioural model of the regulated loop runs as `python3 -m analysis.amp_loop` (doc/studies/amp_loop.rst). `python3 doc/studies/regulated_build/runs.py corners|mc VARIANT` runs the osc bench on the schematic, or on the variants that the design review compares it with, at the five corners and three currents or over the 30 seeds at tt. `python3 -m analysis.tune_slope` compares the tune bench's slopes at tt with equation (8) and the slope factor n(I) of one nfet finger. The studies of the unregulated loop run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`.
 
@@ -117,7 +117,7 @@ On a fresh machine of the project's kind:
     make          # every layout and netlist from source, into build/
     make test     # the project's own tests, then signoff run signoff/osc.toml
 
-`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 653 finger instances and the merged one 165 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
+`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 674 finger instances and the merged one 178 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs numpy, scipy, pytest and klayout (the KLayout Python module) from PyPI with pip, and installs make, tcl8.6 and patch with apt-get when their commands are missing.
 
