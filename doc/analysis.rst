@@ -213,10 +213,11 @@ the drivers turned off instead, which counts their off-state channels, the
 figures are 69 and 3.4 pA; their own junctions were not separated.
 
 On the extracted netlist the block does not work. With the guards,
-``signoff sim signoff/osc.toml osc --at io=20n --samples 0`` finds it dead
-at 20 nA at four corners and relaxing at 20.0 kHz at ff_hot, far below the
-window, with 0.945 to 0.987 uA and no latch; signoff/pending gives every
-row's figures from the signoff run. The runs below were made before the guards. ``python3
+``signoff run signoff/osc.toml`` (in .ci/run on commit 8459a1b) finds it
+dead at 20 nA at four corners and relaxing at 20.0 kHz at ff_hot, far below
+the window, with 0.945 to 0.987 uA and no latch, so idd_20n is met at the
+five corners, and no recover point settles; signoff/pending gives every
+row's figures. The runs below were made before the guards. ``python3
 doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
 extraction as signoff simulates it) oscillates at 1 of 15 points, and at
 tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and
@@ -232,10 +233,10 @@ own in our runs at 20 nA.
 Faults on the schematic (``python3 doc/studies/regulated_build/runs.py
 corners fault_g_below_one``, ``fault_aref_four_times`` and
 ``fault_half_capacitor``): G_max cut to 0.6 starts at none of the 15
-points; the reference four times too large leaves OUTI THD of 30 to 54 %
-at 20 nA, and OUTI dead at ss_cold; C1 halved gives 75.4 kHz at ss_cold
-and 74.6 kHz at sf_cold and stays inside the window at tt, ff_hot and
-fs_hot. These runs were repeated on the schematic with the guards.
+points; the reference four times too large leaves OUTI THD of 27 to 50 %
+at 20 nA; C1 halved gives 74.8 kHz at ss_cold and 74.0 kHz at sf_cold and
+stays inside the window at tt, ff_hot and fs_hot. These runs were repeated
+on the schematic with the four guards.
 
 The revised loop before regulation
 ----------------------------------

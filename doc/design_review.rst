@@ -345,7 +345,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - AL2
      - A dc latch with both states far above their bias: ss_cold seed 19 draws 15.3 uA at 20 nA with x1 at 0.811 V, x2 at 1.029 V and no oscillation. signoff's sample runs show the same at ss_cold seeds 13 and 19, sf_cold seed 19 and fs_hot seed 13. Every clamp in the cell acts from below.
      - high
-     - KAP and KAM copy the a1 catch's current, up to I_O, and KXD and KX sink what the KW stack leaves (beyond about I_O/4) from x1, so a caught a1 drives x down. A ceiling holds x2 below about 4 I_O. None of the four samples latches now: ss_cold and sf_cold seed 19 oscillate at 72.34 and 72.52 kHz with 0.963 and 0.971 uA and 6.5 to 8.9 % THD, and ss_cold and fs_hot seed 13 clip at 41.5 and 26.0 kHz with 35 to 57 % THD. The extracted layout at the cold corners is in signoff/pending.
+     - KAP and KAM copy the a1 catch's current, up to I_O, and KXD and KX sink what the KW stack leaves (beyond about I_O/4) from x1, so a caught a1 drives x down. A ceiling holds x2 below about 4 I_O. None of the four samples latches now: ss_cold and sf_cold seed 19 oscillate at 75.28 and 74.76 kHz with 1.045 and 1.051 uA and 13 to 28 % THD, and ss_cold and fs_hot seed 13 are dead (0.81 and 0.82 uA). A seed draws other values once the device list changes, so these samples are not those of the first run. The extracted layout at the cold corners is in signoff/pending.
      - ``python3 doc/studies/review_amp_loop/probe.py --corner ss_cold --seed 19`` and the same for the other three, and the recover rows.
    * - AL3
      - The loop locks into a clipped cycle with G below its maximum: tt seed 9 runs at 30.2 kHz with 22 % and 38 % THD and headroom 0.014 after 120 cycles, at 0.46 of G_max. The rectifier reads F's output, which saturates, so a clipping state does not raise the reading.
@@ -431,7 +431,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - I_O from 20 to 2 nA in 10 us at tt: a1 is caught, x2 winds up and the block draws 59.3 uA with no oscillation. The unlimited catch return feeds the wind-up.
      - high
      - KAL limits the catch's copy to I_O, the copy is sunk from x1 and a ceiling holds x2 (RS2). The step now settles at sf 85 C, 3.0, 3.3 and 3.6 V, where it latched with 718 uA while the copy went into b1.
-     - ``python3 doc/studies/review_latch/runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 io_20_2_10`` (at most 0.08 %), and the recover rows at events 6 and 7.
+     - ``python3 doc/studies/review_latch/runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 io_20_2_10`` (at most 0.04 %), and the recover rows at events 6 and 7.
    * - RC2
      - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
      - high
@@ -451,17 +451,17 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - I_O from 200 to 2 nA in 1 us latches at tt, ss_cold, sf_cold and fs_hot (25 to 129 uA) with the catch sink alone. x1 stays low, and x2 winds up because its integrator's currents, divided by I(x2), fall below its charge mirror's leakage.
      - high
      - The x2 ceiling (CY2A, CY2B, CR2, CH2, CM2, CV1, CV2, CN2, CL2) sinks from x2 above about 4 I_O.
-     - ``python3 doc/studies/review_latch/runs.py recover change tt,ss_cold,ff_hot,sf_cold,fs_hot io_200_2``: settles at all five (at most 0.01 %, 162 to 337 cycles).
+     - ``python3 doc/studies/review_latch/runs.py recover change tt,ss_cold,ff_hot,sf_cold,fs_hot io_200_2,io_20_1``: 200 to 2 nA settles at all five (at most 0.02 %, 161 to 335 cycles).
    * - LC2
      - I_O from 100 to 2 nA in 1 us latches at fs_hot (13.5 uA), the state of LC1.
      - high
      - The x2 ceiling.
-     - ``runs.py recover change fs_hot,sf_hot_3v0 io_100_2``: settles at both (0.00 %, 168 and 190 cycles).
+     - ``runs.py recover change tt,fs_hot,sf_hot_3v0 io_100_2``: settles at all three (at most 0.01 %, 169 and 190 cycles at fs_hot and sf 85 C).
    * - LC3
      - Event 6 at sf 85 C, 3.0 V ends dead (0.077 uA, kl 1.83 V) with the catch sink, where the catch return into b1 settled.
      - high
      - The KW stack keeps the sink off in normal running, and the x2 ceiling.
-     - ``runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 event6,event3,io_20_2_10``: event 6 and the 10 us fall settle at 85 C and 3.0, 3.3 and 3.6 V (at most 0.08 %, 191 cycles); event 3 stays dead there (RC2).
+     - ``runs.py recover change sf_hot_3v0,sf_hot,sf_hot_3v6 event6,event3,io_20_2_10``: event 6 and the 10 us fall settle at 85 C and 3.0, 3.3 and 3.6 V (at most 0.05 %, 191 cycles); event 3 stays dead there (RC2).
    * - LC4
      - More KAL current did not clear LC1, because the sink acts on x1 while x2 holds the latch.
      - medium
@@ -471,12 +471,12 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - I_O from 20 to 1 nA in 1 us (the stretch current) latches at ss_cold and sf_cold (251 and 217 uA).
      - medium
      - The x2 ceiling, and KAL at I_O (LC2-2).
-     - ``runs.py recover change tt,ss_cold,sf_cold,fs_hot io_20_1``: settles at all four (at most 0.06 %).
+     - As LC1: 20 to 1 nA settles at all five corners (at most 0.07 %).
    * - LC6
      - After 200 to 2 nA in 1 us at ff_hot the block settles only 119 cycles before the record ends, against 120 for the recover rows.
      - low
      - The x2 ceiling shortens the recovery.
-     - As LC1: 162 cycles at ff_hot.
+     - As LC1: 161 cycles at ff_hot.
    * - LC7
      - KX's off current is a standing sink on x1 at 85 C, 3.2 % of I_O at ff_hot 1 nA and 1.7 % at 2 nA, with no effect on f, THD or settling in normal running.
      - low
@@ -491,7 +491,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - The same dead state after 100 to 2 nA and after three round trips 20 to 2 nA at tt, and after 20 to 1 nA at tt, ss_cold, sf_cold and fs_hot.
      - high
      - As LC2-1.
-     - ``runs.py recover change tt io_100_2,bounce_20_2_3`` (0.01 %) and ``runs.py recover change tt,ss_cold,sf_cold,fs_hot io_20_1`` (at most 0.06 %).
+     - ``runs.py recover change tt io_100_2,bounce_20_2_3`` (0.01 %) and, as LC1, 20 to 1 nA at the five corners (at most 0.07 %).
    * - LC2-3
      - CL2's off current is a standing sink on x2 at 85 C, 2.7 % of I_O at ff_hot 1 nA and 1.4 % at 2 nA.
      - low

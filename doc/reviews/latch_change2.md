@@ -2,9 +2,9 @@
 
 The change has two parts. The current that the a1 catch XKA1 supplies, copied by XKAP and XKAM and limited to I_O/2 by XKAL, now goes into kx, where the stack XKW1, XKW2 takes about the first I_O/4 and XKXD, XKX sink the rest from x1. A new ceiling on x2 copies I(x2)/2 in XCY2 against the 3/2 I_O of XCR2, and above I(x2) = 3 I_O the excess runs through XCH2, XCM2 into cx, where the stack XCV1, XCV2 takes about the first I_O/4 and XCN2, XCL2 sink the rest from x2.
 
-We ran the schematic of the worktree /work/var/review2 (`change`) and, to separate the two parts, the same schematic with the drain of XCL2 moved to VSS (`unceiled`). `unceiled` keeps the device list, so a mismatch seed gives it the same draw as `change`. Every run is a schematic run in ngspice with one thread, at most four at a time on cores 4 to 7. The decks come from the earlier review's script (doc/studies/review_latch/runs.py), which doc/studies/review_latch2/runs.py loads from the checkout and extends with the probes ch2 and cx, the drain currents of XCY2 and XCL2, and the `unceiled` variant. Cases and corners are those of the earlier review (doc/reviews/latch_change.md). Every case ends 240 nominal periods after its last event, and settle is the spread of the last 10 cycle amplitudes of OUTI and OUTQ (100 where the block does not oscillate).
+We ran the schematic of the change (`change`) and, to separate the two parts, the same schematic with the drain of XCL2 moved to VSS (`unceiled`). `unceiled` keeps the device list, so a mismatch seed gives it the same draw as `change`. Every run is a schematic run in ngspice with one thread, at most four at a time on cores 4 to 7. The decks come from the earlier review's script (doc/studies/review_latch/runs.py), which doc/studies/review_latch2/runs.py loads from the checkout and extends with the probes ch2 and cx, the drain currents of XCY2 and XCL2, and the `unceiled` variant. Cases and corners are those of the earlier review (doc/reviews/latch_change.md). Every case ends 240 nominal periods after its last event, and settle is the spread of the last 10 cycle amplitudes of OUTI and OUTQ (100 where the block does not oscillate).
 
-Every command runs from /work/var/review2, and `runs.py` below stands for `taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py`. Run folders are under build/studies/review_latch2.
+Every command runs from the root of a checkout that holds the reviewed cells, and `runs.py` below stands for `taskset -c 4-7 python3 doc/studies/review_latch2/runs.py`. Run folders are under build/studies/review_latch2.
 
 ## Normal running
 
@@ -67,13 +67,12 @@ Whether a fall ends here does not follow from its size. At tt the falls of 200 t
 With the ceiling removed (`unceiled`, which is part one of the change alone) the same falls end in the high-current latch of issue 28 (tt 100 to 2 nA: 150 uA, x2 1.27 to 1.33 V, a1 2 mV; tt 20 to 1 nA: 389 uA; fs 85 C 20 to 1 nA: 147 uA), while 20 to 2 nA at tt settles there. The ceiling thus removes the latch in these cases, but it adds a dead state that `unceiled` does not reach at tt 20 to 2 nA, and this state fails the bench's own event 6.
 
 ```
-cd /work/var/review2
 taskset -c 4-7 signoff sim signoff/osc.toml recover --schematic --corner tt --at event=6
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py recover change,unceiled tt io_20_2
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py recover change tt,ss_cold,ff_hot,sf_cold,fs_hot io_200_2,io_100_2,io_20_1
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py recover change tt io_100_2,io_20_1 --fine
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py recover change tt,ss_cold io_20_200,late_2,bounce_20_2_3
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py recover unceiled tt,fs_hot io_100_2,io_20_1
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py recover change,unceiled tt io_20_2
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py recover change tt,ss_cold,ff_hot,sf_cold,fs_hot io_200_2,io_100_2,io_20_1
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py recover change tt io_100_2,io_20_1 --fine
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py recover change tt,ss_cold io_20_200,late_2,bounce_20_2_3
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py recover unceiled tt,fs_hot io_100_2,io_20_1
 python3 doc/studies/review_recover/trace.py build/studies/review_latch2/recover/change/tt_io_100_2_0 16
 ```
 
@@ -88,7 +87,7 @@ The gate of XCL2 is held near VSS by the XCV stack, and its drain is on the stat
 At tt and 20 nA with seeds 1 to 8 on the osc bench, the ceiling does not clip the swing. The largest peak of I(XCY2) is 1.61 I_O (seed 7), above the nominal 1.5 I_O of XCR2, but I(XCL2) stays at 0 on every seed because the XCV stack takes the first I_O/4 of cx. `change` and `unceiled` give the same figures seed by seed (frequency within 0.05 %, THD within 0.1 percentage points, supply current within 0.001 uA). Some draws fail rows in both variants alike: seed 4 does not oscillate (0.798 uA), and seeds 5 and 7 run at 38.8 % and 16.7 % THD. These failures come from the draw, not from the ceiling.
 
 ```
-taskset -c 4-7 python3 /work/main/doc/studies/review_latch2/runs.py osc change,unceiled tt 20n --seeds 1-8
+taskset -c 4-7 python3 doc/studies/review_latch2/runs.py osc change,unceiled tt 20n --seeds 1-8
 ```
 
 ## Cases that did not fail
