@@ -68,7 +68,7 @@ eis::devices -block osc_core -name servo_cascodes -dev $nfet -grid 6x2 -devices 
     {sv_s sv_dd VSS 2} {sv_pa nc2 sv_ca 2} {sv_dd nc2 sv_cd 8}
 }
 
-# TRANSLINEAR LOOPS, Z START-UP CLAMP, F BIAS, CATCH SINK ON x1
+# TRANSLINEAR LOOPS, Z START-UP CLAMP
 eis::devices -block osc_core -name i1_loop -dev $nfet -grid 12x3 -devices {
     {i1_ca a1 i1_s 8} {x1 b1 i1_s 8} {i1_cd x1 i1_s 20}
 }
@@ -83,6 +83,7 @@ eis::devices -block osc_core -name servo_loop -dev $nfet -grid 6x3 -devices {
 eis::devices -block osc_core -name x2_ceiling -dev $nfet -grid 2x3 -devices {
     {cy x2 VSS 1} {ch2 x2 cy 1} {cv iob VSS 1} {cx iob cv 1} {cx cx VSS 1} {x2 cx VSS 1}
 }
+# F BIAS AND CATCH SINK ON x1
 eis::devices -block osc_core -name f_bias -dev $nfet -grid 10x3 -devices {
     {VDD f_vgg f_w 4} {f_nz f_vg f_nzm 4} {f_xin nc2 f_xfm 2} {f_pz nc2 f_zcm 2}
     {f_vgg f_vgg f_vg 8} {f_vg f_vg f_vgr 4} {f_vgr f_vgr VSS 1}

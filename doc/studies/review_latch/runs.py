@@ -176,19 +176,7 @@ def deck(corner, name, seed, fine, gear, nets, devices):
 .include cells.spice
 {sources(name, vdd, fine, gear)}
 .save all {currents}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-let outi = i(voi)
-let outq = i(voq)
-let idd = -i(vsup)
-let io = i(vio)
-wrdata recover.txt outi outq idd io vdd {probes} {currents}
-.endc
-.end
-"""
+{base.control(probes + " " + currents)}"""
 
 
 # FIGURES

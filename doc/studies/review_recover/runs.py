@@ -130,7 +130,12 @@ def deck(corner, name, seed, probed):
 {regulated.models(process, res, cap, rescap, temp, seed)}.param vdd={vdd}
 .include cells.spice
 {body}
-.control
+{control(probes)}"""
+
+
+def control(extra):
+    """The recover bench's control block, writing `extra` vectors beside its own."""
+    return f""".control
 set num_threads=1
 run
 set wr_singlescale
@@ -139,7 +144,7 @@ let outi = i(voi)
 let outq = i(voq)
 let idd = -i(vsup)
 let io = i(vio)
-wrdata recover.txt outi outq idd io vdd {probes}
+wrdata recover.txt outi outq idd io vdd {extra}
 .endc
 .end
 """

@@ -4,7 +4,7 @@ The change has two parts. The current that the a1 catch XKA1 supplies, copied by
 
 We ran the schematic of the change (`change`) and, to separate the two parts, the same schematic with the drain of XCL2 moved to VSS (`unceiled`). `unceiled` keeps the device list, so a mismatch seed gives it the same draw as `change`. Every run is a schematic run in ngspice with one thread, at most four at a time on cores 4 to 7. The decks come from the earlier review's script (doc/studies/review_latch/runs.py), which doc/studies/review_latch2/runs.py loads from the checkout and extends with the probes ch2 and cx, the drain currents of XCY2 and XCL2, and the `unceiled` variant. Cases and corners are those of the earlier review (doc/reviews/latch_change.md). Every case ends 240 nominal periods after its last event, and settle is the spread of the last 10 cycle amplitudes of OUTI and OUTQ (100 where the block does not oscillate).
 
-Every command runs from the root of a checkout that holds the reviewed cells, and `runs.py` below stands for `taskset -c 4-7 python3 doc/studies/review_latch2/runs.py`. Run folders are under build/studies/review_latch2.
+Every command runs from the root of a checkout that holds the reviewed cells (KAL at I_O/2, before it was raised to I_O), and `runs.py` below stands for `taskset -c 4-7 python3 doc/studies/review_latch2/runs.py`. Run folders are under build/studies/review_latch2.
 
 ## Normal running
 
