@@ -260,14 +260,18 @@ XZD VDD zk z VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 * ceiling on z: ZY copies I(z)/2 against the I_O of ZR, and ZH takes the
 * excess once I(z) passes 2 I_O, which ZM and ZN turn into a sink on z. A
 * fall of I_O leaves z holding the old bias, which starves the F cell's
-* cascodes and reverses the servo. At 85 C ZH idles only about 30 mV inside
-* VDD, so ZL draws its off current (30 pA at ff, 20 nA) from z even then.
+* cascodes and reverses the servo. ZL is a stack of four because a single
+* finger's off current at 85 C (50 pA at sf, 2 nA) outweighs the servo when
+* G sits at the floor, and z then stays low for good.
 XZY zh z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XZR zh pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=2 m=2
 XZH zh zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZM zm zh VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 mult=1 m=1
 XZN zm zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
-XZL z zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL1 zl1 zm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL2 zl2 zm zl1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL3 zl3 zm zl2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
+XZL4 z zm zl3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 mult=1 m=1
 XCZ_1 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_2 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCZ_3 z VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -73,9 +73,11 @@ own once the supply or I_O moves while it runs:
   passes 2 I_O the excess runs through ZH, ZM and ZN into the sink ZL on z.
   After a fast fall of I_O, z keeps the charge of the old bias, the F
   cell's cascodes cannot carry it, and the servo then drives z the wrong way.
-  ZH idles only about 30 mV inside VDD at 85 C, so ZL draws its off current
-  from z in normal running (30 pA at ff_hot, 20 nA), which raises OUTI's THD
-  there from 1.53 to 2.15 % (design review RC3, open).
+  ZL is a four-high stack against the one-finger diode ZN, so it sinks
+  about a quarter of the excess. A single finger drew its off current from
+  z in normal running at 85 C (30 pA at ff_hot, 50 pA at sf 85 C, 2 nA
+  with G at the floor), which outweighed the servo there and raised OUTI's
+  THD at ff_hot (design review RC2, RC3).
 - Catch sink. KA1's drain current is copied by KAP and KAM, up to the
   I_O of KAL, into kx. The two-high stack KW1, KW2 on iob takes about the
   first I_O/4, and the nfet mirror KXD, KX sinks the rest from x1. A caught
@@ -104,8 +106,8 @@ VDD with LP off, zm at 0.11 V against 0.57 V on iob, and KAP's gate 0.28 V
 closer to VDD than pb (``probe.py`` below on the osc bench's run folder).
 KA1 carries 16 to 34 pA there, which the KW stack takes, so KX sinks
 0.6 pA from x1, and CL2 as much from x2. At 85 C their own off currents
-are the larger part, 27 pA each at ff_hot at 2 and at 20 nA, as large as
-ZL's on z (``python3
+are the larger part, 27 pA each at ff_hot at 2 and at 20 nA, against 8 pA
+for the ZL stack on z (``python3
 doc/studies/latch/currents.py`` on the osc bench's run folders, over its
 last cycles). The guards draw about 0.9 I_O at 20 nA
 (the LS stack I_O/8, ZY's copy of about I_O/2 and the CY2 stack's of about
@@ -120,7 +122,7 @@ the spread of the last 10 swings of both outputs. The recover rows of
 signoff/osc.toml hold them to row 3's 5 % over at least 120 cycles. On the
 schematic, all ten events at the five corners (``signoff sim
 signoff/osc.toml recover --schematic --at event=1,2,3,4,5,6,7,8,9,10``)
-settle, at most 0.28 % (sf_cold, brown-out at 20 nA), with 151 to 336
+settle, at most 0.26 % (sf_cold, brown-out at 20 nA), with 152 to 336
 cycles after the event.
 ``python3 doc/studies/recover/probe.py RUN_FOLDER`` reruns one such run with
 the inner nets saved and prints them.
@@ -144,30 +146,28 @@ Schematic figures at the five corners (``signoff sim signoff/osc.toml osc
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 corner    I_O (nA)  f (kHz)     THD (%)      settle (%)  g_reg  g_frac  headroom
 ========  ========  ==========  ===========  ==========  =====  ======  ========
-tt        2         4.31        2.39 / 1.12  0.06        1.48   0.57    0.36
-tt        20        42.47       1.69 / 1.53  0.12        1.36   0.52    0.50
-tt        200       427.6       1.97 / 2.16  0.15        1.44   0.55    0.54
-ss_cold   2         6.21        1.48 / 1.59  0.08        1.61   0.62    0.38
-ss_cold   20        61.14       2.21 / 2.33  0.03        1.51   0.58    0.50
-ss_cold   200       618.9       2.58 / 2.86  0.21        1.59   0.61    0.53
-ff_hot    2         3.02        8.13 / 3.15  0.18        1.24   0.48    0.54
-ff_hot    20        31.41       2.17 / 1.25  0.26        1.27   0.49    0.49
-ff_hot    200       318.1       1.77 / 1.77  0.18        1.35   0.52    0.52
-sf_cold   2         6.16        1.71 / 1.69  0.18        1.68   0.65    0.36
-sf_cold   20        60.71       2.44 / 2.47  0.20        1.56   0.60    0.48
-sf_cold   200       614.6       2.81 / 3.03  0.21        1.64   0.63    0.52
-fs_hot    2         3.17        2.03 / 0.68  1.85        1.29   0.50    0.35
-fs_hot    20        31.77       1.56 / 1.08  0.65        1.23   0.47    0.48
-fs_hot    200       320.3       1.75 / 1.70  0.34        1.31   0.50    0.53
+tt        2         4.33        3.05 / 1.54  0.14        1.51   0.58    0.32
+tt        20        42.48       1.64 / 1.50  0.14        1.36   0.52    0.49
+tt        200       427.7       1.96 / 2.15  0.16        1.44   0.55    0.54
+ss_cold   2         6.23        1.68 / 1.64  0.09        1.63   0.63    0.36
+ss_cold   20        61.16       2.16 / 2.34  0.04        1.51   0.58    0.49
+ss_cold   200       619.2       2.58 / 2.86  0.27        1.59   0.61    0.53
+ff_hot    2         3.10        2.67 / 1.29  0.87        1.36   0.52    0.31
+ff_hot    20        31.50       1.67 / 1.04  0.36        1.28   0.49    0.46
+ff_hot    200       318.2       1.74 / 1.75  0.20        1.35   0.52    0.52
+sf_cold   2         6.18        1.90 / 1.76  0.11        1.71   0.66    0.33
+sf_cold   20        60.73       2.39 / 2.45  0.21        1.56   0.60    0.48
+sf_cold   200       614.6       2.79 / 3.02  0.21        1.64   0.63    0.51
+fs_hot    2         3.20        2.94 / 1.51  2.75        1.34   0.51    0.27
+fs_hot    20        31.79       1.46 / 1.03  0.68        1.23   0.47    0.47
+fs_hot    200       320.4       1.75 / 1.70  0.32        1.31   0.50    0.53
 ========  ========  ==========  ===========  ==========  =====  ======  ========
 
 - Every binding row is met on the schematic at the five corners, for the
-  osc bench's power-up with I_O arriving with the supply: freq_20n (31.41
-  to 61.14 kHz), settle at 2, 20 and 200 nA (at most 1.85 %), thd_20n (at
-  most 2.47 %), idd_20n (0.865 to 0.880 uA), tune_slope (0.993 to 1.026) and
-  supply_pushing (at most +0.39 %). freq_20n at ff_hot has 4.7 % margin, 0.6 % less
-  than without the x2 ceiling, whose devices load x2. OUTI's THD at ff_hot, 2 nA is 8.1 %
-  (RC3), which no row bounds.
+  osc bench's power-up with I_O arriving with the supply: freq_20n (31.50
+  to 61.16 kHz), settle at 2, 20 and 200 nA (at most 2.75 %), thd_20n (at
+  most 2.45 %), idd_20n (0.866 to 0.881 uA), tune_slope (0.990 to 1.017) and
+  supply_pushing (at most +0.40 %). freq_20n at ff_hot has 5.0 % margin.
 - The bench's g_reg reads the tail through XGL's triode drop and overstates
   it: at tt, 20 nA the tail is 0.97 I_O against 1.37 printed
   (``python3 doc/studies/bench_figures/compare.py``, doc/studies/bench_figures.rst).
@@ -180,16 +180,18 @@ fs_hot    200       320.3       1.75 / 1.70  0.34        1.31   0.50    0.53
   doc/studies/regulated_build/runs.py corners final``), which was not rerun.
   At ff_hot and fs_hot the bench's 60 nominal cycles are only 38 to 40 real
   ones, so at fs_hot, 2 nA its 16-cycle FFT window starts before the block
-  has settled to 1 % (its settle figure is 1.85 %).
-- Stretch rows on the schematic: THD at 20 nA is at most 2.47 %, above the
-  2 % stretch at ss_cold, sf_cold and ff_hot (2.17 %, RC3), and 1 nA
-  settles at every corner (at most 3.66 %, fs_hot).
+  has settled to 1 % (its settle figure is 2.75 %).
+- Stretch rows on the schematic: THD at 20 nA is at most 2.45 %, above the
+  2 % stretch at ss_cold and sf_cold, and 1 nA settles at every corner (at
+  most 3.90 %, fs_hot).
 
 Mismatch at tt, 20 nA, 30 seeds (``signoff sim signoff/osc.toml osc
---schematic``): 25 samples fall inside the frequency window, 25 settle
-within 5 % and 25 of 57 THD values are at most 5 %. The others die or clip.
-Before the guards the same run gave 23, 23 and 33 of 55, so the guards
-gain samples that run and lose THD yield. The failing samples have
+--schematic``): 25 samples fall inside the frequency window, 22 settle
+within 5 % and 24 of 55 THD values are at most 5 %. The others die or clip.
+The four-high ZL changed the device list and with it each seed's draw.
+The same run on the single-finger ZL gave 25, 25 and 25 of 57. Before the
+guards it gave 23, 23 and 33 of 55, so the guards gain samples that run
+and lose THD yield. The failing samples have
 large integrator offsets: the F cell divides its slope by 1 + z, and z
 follows the dc of x, which is b2 (B9), and a large y offset clips a state
 at its clamp. freq_20n_mc, settle_20n_mc and thd_20n_mc stay open.
@@ -201,8 +203,8 @@ control clamp 0.09, detector 0.09, servo copies 0.06). They replace the
 low-pass of x (about 0.7), the nco stack (0.5), M6's return to VDD (about
 1.06), the old tail reference (1.0) and 1 I_O of the a1 and b1 sources. The
 block drew 42.7 I_O at tt (0.854 uA) before the guards were added, and
-draws 43.4 I_O (0.868 uA) with them and 43.8 I_O at its worst corner
-(sf_cold, 0.876 uA), under the 45 I_O aimed at.
+draws 43.6 I_O (0.873 uA) with them and 44.1 I_O at its worst corner
+(sf_cold, 0.881 uA), under the 45 I_O aimed at.
 
 Leakage into the slow nodes at ff, 85 C, 2 nA with the loop opened
 (``python3 doc/studies/slow_node_leakage/leak.py --vgc 2.822 --vz 0.255``,
@@ -212,12 +214,30 @@ about 170 pA there, so the leakage moves the balance by about 1.7 %. With
 the drivers turned off instead, which counts their off-state channels, the
 figures are 69 and 3.4 pA; their own junctions were not separated.
 
-On the extracted netlist the block does not work. With the guards,
-``signoff run signoff/osc.toml`` (in .ci/run on commit 8459a1b) finds it
-dead at 20 nA at four corners and relaxing at 20.0 kHz at ff_hot, far below
-the window, with 0.945 to 0.987 uA and no latch, so idd_20n is met at the
-five corners, and no recover point settles; signoff/pending gives every
-row's figures. The runs below were made before the guards. ``python3
+On the extracted netlist the block does not work. With the ZL stack,
+``signoff run signoff/osc.toml`` finds it dead at 20 nA at four corners and
+relaxing at 15.2 kHz at tt, far below the window, with 0.996 to 1.031 uA and
+no latch, and no recover point settles. signoff/pending gives every row's
+figures.
+
+The supply current of the dead block is a figure of the run rather than of
+the layout. Its outputs wander with no steady cycle, and the mean supply
+current over one nominal period moves from 0.75 to 1.47 uA within one run.
+``python3 doc/studies/extracted_idd/runs.py`` reruns the bench's 20 nA runs
+with the time step at 0.7 and 0.5 of the bench's and with 70 and 80 cycles
+instead of 60. On the single-finger layout (commit c2238ab), whose bench
+runs gave 0.945 to 0.987 uA, these 25 runs gave 0.925 to 1.079 uA, and 5 of
+them were above the 1 uA limit (sf_cold at step 0.7 gave 1.079 uA). With
+the stack they give 0.918 to 1.052 uA, and 10 are above. At 1 nA and sf_cold
+the time step alone decides whether the block settles: the single-finger
+layout gave 3.45 % at the bench's step and was dead at 0.7 of it, and the
+stack's layout is dead at the bench's step and gives 0.34 % at 0.7 of it
+(``--current 1n``). A dead schematic draws as much: with G_max cut to 0.6
+(below) it draws 0.955 to 0.999 uA at 20 nA. So neither idd_20n nor
+settle_1n on the extracted netlist says more about the layout than that the
+block does not run, and both stand in signoff/pending until it does.
+
+The runs below were made before the guards. ``python3
 doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
 extraction as signoff simulates it) oscillates at 1 of 15 points, and at
 tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and

@@ -57,10 +57,16 @@ exist yet says "not built yet", and its part stands in signoff/pending.
   doc/studies/review_latch/runs.py.
 - RC1 to RC4 come from the review of the guard change (gain floor, z
   ceiling, catch return), given only the requirements and the change, before
-  the limit KAL and the stacked ZN and ZL were added. Its report is
+  the limit KAL and the ZL stack were added. Its report is
   doc/reviews/recover_change.md and its scripts are in
   doc/studies/review_recover. It simulated the schematic only. The rows give
   the reruns of its commands on the committed schematic.
+- CS1 to CS5 come from the review of the ZL stack on z, given only the
+  requirements and the change of the schematic, before it was committed.
+  Its report is doc/reviews/ceiling_stack.md and its scripts are in
+  doc/studies/review_ceiling. It simulated the schematic only. The variant
+  single, added to its script afterwards, keeps the stack's device list with
+  one finger on z, so a mismatch seed draws the same in both.
 - V1 to V9 come from the review of osc_core (doc/reviews/osc_core.md), given
   only the requirements and the change. Its scripts are in
   doc/studies/review_osc_core. It reviewed the first osc_core schematic
@@ -435,13 +441,13 @@ exist yet says "not built yet", and its part stands in signoff/pending.
    * - RC2
      - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
      - high
-     - None kept. With ZN and ZL stacked (RC3) it settled, 194 cycles and 0.01 %, but that layout latched on the extracted netlist at sf_cold.
-     - ``python3 doc/studies/review_recover/runs.py change sf_hot event3``: still dead on the committed schematic (kl 1.83 V). Open as review:ceiling_hot.
+     - ZL's off current (50 pA there) outweighed the servo with G at the floor. ZL is now a four-high stack against the one-finger ZN.
+     - ``python3 doc/studies/review_recover/runs.py change sf_hot,sf_hot_3v0,sf_hot_3v6 event3``: settles at 3.0, 3.3 and 3.6 V (at most 0.01 %, 201 cycles).
    * - RC3
      - The z ceiling draws ZL's off current from z in normal running at 85 C (30 pA at ff_hot, 20 nA), which raises OUTI's THD to 2.14 % there, above the 2 % stretch.
      - medium
-     - None kept. Stacking ZN and ZL gave 17 pA and 1.84 %, but the extracted block then latched at sf_cold, 20 nA (11.2 uA); routing the excess into sb gave 1.52 % but left tt dead after RC1's step.
-     - ``python3 doc/studies/review_recover/osc_check.py change ff_hot 20n``. Open as review:ceiling_hot.
+     - The ZL stack of RC2 draws 8 pA there.
+     - ``python3 doc/studies/review_recover/osc_check.py change ff_hot 20n``: 1.67 %, and thd_20n_stretch of ``signoff sim signoff/osc.toml osc --schematic``.
    * - RC4
      - I_O from 20 to 1 nA in 10 us at tt ends in the same wind-up, at 151 uA.
      - medium
@@ -497,3 +503,28 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - low
      - None, as LC7.
      - ``python3 doc/studies/latch/currents.py`` on the osc bench's run folders: 27 pA at ff_hot at 2 and 20 nA. Named in README.
+   * - CS1
+     - The reviewed checkout held the new schematic with the old layout, so LVS failed with 182 against 185 devices.
+     - high
+     - The layout draws the stack in the servo loop group, with the schematic.
+     - ``signoff run signoff/osc.toml --only lvs`` passes, and ``sh doc/studies/review_ceiling/lvs.sh`` prints a match for the change.
+   * - CS2
+     - Mismatch at 85 C, 20 nA: ff seed 4 is dead after 60 cycles and ff seed 2 settles to 7.37 %, against 27.27 kHz and 3.39 % on the committed schematic.
+     - medium
+     - None. The stack changes the device list and so each seed's draw. With the same draw and one finger on z (variant single) ff seed 4 is dead as well and seed 2 gives 6.51 %, THD is lower with the stack in 7 of 11 live samples, and idd is 0.01 to 0.03 uA higher (0.955 uA at sf 85 C seed 4). Every ff 85 C sample lies below 30 kHz in all three variants.
+     - ``python3 doc/studies/review_ceiling/runs.py osc change,single,committed ff_hot,sf_hot 20n --seeds 1-6``
+   * - CS3
+     - Without mismatch THD at 1 and 2 nA rises: OUTQ 5.21 % at ss 85 C, 1 nA (0.85 % committed), 6.04 % at fs 85 C, 1 nA (1.58 %), OUTI 3.05 % at tt, 2 nA (2.39 %).
+     - low
+     - None. No row bounds THD below 20 nA. The single finger's off current moved the servo's balance on z, and why that lowered THD there was not separated.
+     - ``python3 doc/studies/review_ceiling/runs.py recover change,committed ss_hot run_1``
+   * - CS4
+     - At fs 85 C, 3.6 V, 2 nA the 60-cycle settle is 5.79 % (4.10 % committed). Over 180 periods it settles to 0.05 %.
+     - low
+     - None. A crossing outside the five corners, and the bench's length (review:cycle_count).
+     - ``python3 doc/studies/review_ceiling/runs.py osc change,committed fs_hot_3v6 2n`` and ``... recover change,committed fs_hot_3v6 run_2``
+   * - CS5
+     - The documents, views and pending rows still described the single finger.
+     - low
+     - Rewritten with the change: README, doc/analysis.rst, doc/osc_core_layout.rst, RC2 and RC3, signoff/pending.
+     - ``grep -n "ZL" README.md doc/analysis.rst``

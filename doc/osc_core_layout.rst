@@ -74,8 +74,8 @@ without moving x1 and x2 away from the field. The MiM bottom plates join
 VSS, the quiet rail, and x1, x2, z and gc are routed as sensitive nets. The
 ports leave at the top edge on metal 3 in the order VDD VSS IO OUTI OUTQ.
 
-The block is 193.92 by 375.84 um before the ring (printed by eis::assemble
-in ``make build/gds/osc_core.gds``) and 73981 um2 with it (osc_core.area_um2
+The block is 193.92 by 378.24 um before the ring (printed by eis::assemble
+in ``make build/gds/osc_core.gds``) and 74451 um2 with it (osc_core.area_um2
 of ``signoff run signoff/osc.toml``),
 against 185.28 by 266.88 um and 50319 um2 for the block without the
 amplitude loop.
@@ -93,11 +93,11 @@ Checks
      - 0 errors
      - ``make drc``, and signoff's drc (KLayout and Magic)
    * - LVS with sizes and ports
-     - unique match, no property errors, 182 devices after netgen's
-       parallel merge; signoff counts 178 devices and 5 ports in port order
+     - unique match, no property errors, 185 devices after netgen's
+       parallel merge, and signoff counts 181 devices and 5 ports in port order
      - ``make lvs``, and signoff's lvs with osc_core/port_order
    * - ring
-     - closed ptap ring (tap, li, metal 1) around 674 devices
+     - closed ptap ring (tap, li, metal 1) around 677 devices
      - ``make ring``
    * - LEF
      - five pins, every other metal under OBS, views/osc_core.lef equal to
@@ -118,8 +118,8 @@ Extracted netlist
 -----------------
 
 signoff simulates build/reduced/osc_core.spice. It is Magic's extraction
-from ``signoff extract signoff/extract.toml osc_core``, with the 674 finger
-instances merged by tools/merge_fingers.py into 178 devices (``make
+from ``signoff extract signoff/extract.toml osc_core``, with the 677 finger
+instances merged by tools/merge_fingers.py into 181 devices (``make
 reduced``). Each device is written as one unit finger with ``mult=N m=N``.
 The kit takes the model bin and the narrow-width term of its vth shift from
 an instance's total w, so a form of w=N*unit nf=N does not simulate like N
@@ -128,10 +128,11 @@ schematic, and the control nets keep their names gm, gc and gd, which the
 osc bench probes.
 
 ``python3 -m analysis.branch_currents`` holds the schematic against this
-netlist at its dc point (tt, 27 C, 20 nA). All 177 device groups, the
-three terminal currents and 106 net voltages agree within the tool's limits,
-the worst group by 0.042 % (KF5). The same run's transient of the schematic
-gives 42.468 kHz with and without ngbehavior=hsa.
+netlist at its dc point (tt, 27 C, 20 nA). All 181 device groups, the
+three terminal currents and 110 net voltages agree within the tool's limits,
+the worst group by 0.026 % (KF5) and the worst net by 0.6 mV (zl3, inside
+the ZL stack). The same run's transient of the schematic gives 42.482 kHz
+with and without ngbehavior=hsa.
 
 The comparison of flat and merged netlists and the bench timings on them
 were made on the block without the amplitude loop (565 fingers, 113
@@ -155,27 +156,27 @@ before the guards were added (commit 0673457).
      - without the MiM plate overlap
    * - x1
      - 230.5 fF
-     - 235.5 fF
+     - 236.2 fF
      - 11.8 %
-     - 153.4 fF, 7.7 %
+     - 154.1 fF, 7.7 %
    * - x2
      - 223.4 fF
-     - 228.0 fF
+     - 227.8 fF
      - 11.4 %
-     - 145.9 fF, 7.3 %
+     - 145.7 fF, 7.3 %
    * - z
      - 200.1 fF
-     - 204.7 fF
-     - 10.2 %
-     - 122.6 fF, 6.1 %
+     - 205.2 fF
+     - 10.3 %
+     - 123.1 fF, 6.2 %
    * - gc
      - 169.2 fF
      - 176.4 fF
      - 8.8 %
      - 94.3 fF, 4.7 %
 
-z gained 4.6 fF from its ceiling's devices, x1 5.0 fF, most of it from
-the catch sink KX, and x2 4.6 fF from its ceiling, and x1, x2 and
+z gained 5.1 fF from its ceiling's devices, x1 5.7 fF, most of it from
+the catch sink KX, and x2 4.4 fF from its ceiling, and x1, x2 and
 z are still over the 10 % of C that the plan allows, so layout:node_cap
 stays open. Of each figure 82.1 fF is the metal 4 over metal 3 overlap under the
 four MiM top plates, 20.52 fF a unit from Magic's extraction of the leaf
@@ -189,8 +190,8 @@ Extracted figures of the earlier block
 --------------------------------------
 
 The figures below are from ``signoff run signoff/osc.toml`` on commit
-7305a95, the block without the amplitude loop. They were not rerun on this
-layout, and no bench of the spec has been run on its extracted netlist yet.
+7305a95, the block without the amplitude loop. The extracted figures of
+this layout are in signoff/pending and doc/analysis.rst.
 
 .. list-table::
    :header-rows: 1

@@ -75,9 +75,9 @@ eis::devices -block osc_core -name i1_loop -dev $nfet -grid 12x3 -devices {
 eis::devices -block osc_core -name i2_loop -dev $nfet -grid 12x3 -devices {
     {i2_ca a2 i2_s 8} {x2 b2 i2_s 8} {i2_cd x2 i2_s 20}
 }
-eis::devices -block osc_core -name servo_loop -dev $nfet -grid 6x3 -devices {
+eis::devices -block osc_core -name servo_loop -dev $nfet -grid 7x3 -devices {
     {sv_ca sa sv_s 2} {z sb sv_s 2} {sv_cd z sv_s 8} {zk z VSS 1} {VDD zk z 1}
-    {zh z VSS 1} {zm zm VSS 1} {z zm VSS 1}
+    {zh z VSS 1} {zm zm VSS 1} {zl1 zm VSS 1} {zl2 zm zl1 1} {zl3 zm zl2 1} {z zm zl3 1}
 }
 # x2 CEILING
 eis::devices -block osc_core -name x2_ceiling -dev $nfet -grid 2x3 -devices {

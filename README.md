@@ -100,7 +100,7 @@ cells/osc_core.spice is the block's schematic, `.subckt osc_core VDD VSS IO OUTI
 | OUTI | current output | in-phase output, I(x)/2 into the pin |
 | OUTQ | current output | quadrature output, I(y)/2 into the pin |
 
-The block regulates its own loop gain. The F cell's tail copies a control branch whose exponential device is driven from a slow node gc on its own 2 pF capacitor, limited to G_max = 2.6 by the cell's ratio. A copy of F's output is rectified into two halves: their difference drives an offset servo that sets F's reference z, and their sum charges gc against a reference that is a ratio of I_O, with a proportional path into the control diode beside it. Four guards act after a supply or control change: a gain floor pulls gc down once a replica of the control device carries less than I_O/8, a ceiling sinks from z once I(z) passes 2 I_O, the current of the a1 catch beyond about I_O/4, up to I_O, is sunk from x1, so that a caught a1 drives x down, and a ceiling sinks from x2 once I(x2) passes about 4 I_O. With them the block settles again after each of the recover bench's ten events at the corners where the rows hold them (below): supply steps, falls of I_O within 1 us and over 1 ms, brown-outs, and power-ups in 1 us or with I_O arriving late. They do not cover every change: at sf 85 C, a crossing of the stated ranges, a supply fall from 3.6 to 3.0 V in 10 ms at 2 nA leaves the block dead (design review RC2). None of the guards acts in normal running, except that at 85 C the sinks on z, x1 and x2 draw their off currents, 27 to 29 pA each at ff_hot (doc/studies/latch/currents.py on the osc bench's run folders, doc/analysis.rst), and the one on z raises THD there (RC3). doc/analysis.rst describes the loop, its figures at the five corners and what stays open.
+The block regulates its own loop gain. The F cell's tail copies a control branch whose exponential device is driven from a slow node gc on its own 2 pF capacitor, limited to G_max = 2.6 by the cell's ratio. A copy of F's output is rectified into two halves: their difference drives an offset servo that sets F's reference z, and their sum charges gc against a reference that is a ratio of I_O, with a proportional path into the control diode beside it. Four guards act after a supply or control change: a gain floor pulls gc down once a replica of the control device carries less than I_O/8, a ceiling sinks from z once I(z) passes 2 I_O, the current of the a1 catch beyond about I_O/4, up to I_O, is sunk from x1, so that a caught a1 drives x down, and a ceiling sinks from x2 once I(x2) passes about 4 I_O. With them the block settles again after each of the recover bench's ten events at the corners where the rows hold them (below): supply steps, falls of I_O within 1 us and over 1 ms, brown-outs, and power-ups in 1 us or with I_O arriving late. The recover rows run at the five corners only, and the 85 C crossings of the stated ranges were run as studies (design review RC1 to RC3). None of the guards acts in normal running, except that at 85 C the sinks on x1 and x2 draw their off currents, 27 pA each at ff_hot, and the four-high sink on z 8 pA (doc/studies/latch/currents.py on the osc bench's run folders, doc/analysis.rst). doc/analysis.rst describes the loop, its figures at the five corners and what stays open.
 
 layout/osc_core.tcl draws the block whole from the library (doc/osc_core_layout.rst), ringed with ptap, DRC and LVS clean with the ports in the order above. The schematic's two dummy lines carry the layout's dummy fingers. Every kit device in cells/ is written as the extracted netlist writes it, one unit finger with `mult=N m=N`, and `python3 -m analysis.branch_currents` holds the schematic's dc branch currents against the extracted netlist within 1 %, with and without ngbehavior=hsa.
 
@@ -117,7 +117,7 @@ On a fresh machine of the project's kind:
     make          # every layout and netlist from source, into build/
     make test     # the project's own tests, then signoff run signoff/osc.toml
 
-`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 674 finger instances and the merged one 178 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
+`make gds`, `make drc`, `make lvs` and `make pex` build single views for the design loop, and `make ring` runs the ring-continuity check. `make reduced` writes build/reduced/osc_core.spice, which signoff simulates: Magic's extraction by `signoff extract signoff/extract.toml osc_core`, with the parallel unit fingers of each device merged by tools/merge_fingers.py into one unit finger with `mult=N m=N` (every capacitor kept). The kit takes the model bin and a vth term from an instance's total w, so only this form simulates like the N fingers. The flat extraction of the regulated block has 677 finger instances and the merged one 181 devices. On the earlier block the merge cut a run of the osc bench from about 60 s to about 20 s on one core (doc/osc_core_layout.rst). Nothing under build/ is committed, and no GDS is.
 
 The project needs these tools on PATH, with `PDK_ROOT` pointing at the kits: Magic, netgen, ngspice, KLayout's Python module and `signoff`. `.ci/run` installs numpy, scipy, pytest and klayout (the KLayout Python module) from PyPI with pip, and installs make, tcl8.6 and patch with apt-get when their commands are missing.
 
