@@ -34,7 +34,10 @@
 .param iup={event==10 ? 0 : io0}
 .param vmid={brown ? 0 : v1}
 .param imid={brown ? 0 : io1}
-.param step={0.01/fest1}
+* The step limit is 50 points a period of the final I_O. The bench reads
+* swings and cycle counts, not harmonics, and at 100 points its 40 extracted
+* runs alone took more than half of CI's hour on two cores.
+.param step={0.02/fest1}
 
 VSUP vdd 0 PWL(0 0 {up} {v0} {t1} {v0} {t2} {vmid} {t3} {vmid} {t4} {v1})
 IIO vdd iom PWL(0 0 {up} {iup} {t1} {iup} {t2} {imid} {t3} {imid} {t4} {io1})

@@ -122,8 +122,10 @@ the spread of the last 10 swings of both outputs. The recover rows of
 signoff/osc.toml hold them to row 3's 5 % over at least 120 cycles. On the
 schematic, all ten events at the five corners (``signoff sim
 signoff/osc.toml recover --schematic --at event=1,2,3,4,5,6,7,8,9,10``)
-settle, at most 0.26 % (sf_cold, brown-out at 20 nA), with 152 to 336
-cycles after the event.
+settle, at most 0.64 % (sf_cold, brown-out at 20 nA), with 152 to 337
+cycles after the event. The bench steps at 50 points a period, and at 100
+points the same run gave at most 0.26 %, so the larger part of these
+figures is the step's.
 ``python3 doc/studies/recover/probe.py RUN_FOLDER`` reruns one such run with
 the inner nets saved and prints them.
 
@@ -237,18 +239,32 @@ stack's layout is dead at the bench's step and gives 0.34 % at 0.7 of it
 settle_1n on the extracted netlist says more about the layout than that the
 block does not run, and both stand in signoff/pending until it does.
 
-The runs below were made before the guards. ``python3
-doc/studies/regulated_build/runs.py corners extracted_none`` (Magic's
-extraction as signoff simulates it) oscillates at 1 of 15 points, and at
-tt, ss_cold and fs_hot, 20 nA it latches with 7 to 12 uA: y runs away and
-a1 and b1 sit at their catches. Without any wiring capacitance
-(``corners extracted_all``) it runs like the schematic at tt, ff_hot and
-fs_hot (41.96, 31.21 and 31.32 kHz at 20 nA) but still latches at ss_cold,
-2 nA and at sf_cold at every current, so the latch of review row AL2 lies
-close to the cold corners' operating point and the drawn devices' junctions
-are enough to cross it. Taking the wiring off one group of nets at a time
-(``extracted_agc``, ``_loop``, ``_servo``, ``_states``) restores no corner on its
-own in our runs at 20 nA.
+The wiring capacitance stops the block, and the devices do not. With the
+ZL stack, ``python3 doc/studies/regulated_build/runs.py corners
+extracted_none`` (Magic's extraction as signoff simulates it) oscillates at
+3 of 15 points. Without any wiring capacitance (``corners extracted_all``)
+all 15 points oscillate like the schematic. At 20 nA they run at 30.97
+kHz (ff_hot) to 59.79 kHz (ss_cold), with THD of at most 2.70 % and 0.868
+to 0.883 uA. Before the guards the same run still latched at the cold
+corners. ``python3 doc/studies/extracted_wiring/runs.py`` keeps the wiring on one
+group of nets at a time, at 20 nA and the five corners:
+
+- The F cell's inner nets (``xf_*``, 64 to 283 fF each) alone leave the block
+  dead at sf_cold and fs_hot and pull it to 19 to 36 kHz with 7 to 32 % THD
+  elsewhere (``keep_fcell``). Without them and with every other wire
+  (``drop_fcell``) it still fails at every corner.
+- x1 and x2 alone (236 and 228 fF) lower f by 6 to 8 %, to 28.98 kHz at
+  ff_hot and 29.09 kHz at fs_hot, below the window (``keep_states``).
+- The integrators' inner nets alone (``keep_integrators``) keep the block
+  inside the window with THD up to 7 % and settle up to 6.8 % (fs_hot),
+  the gain-control nets alone
+  (``keep_agc``) leave settle at 22 % at the cold corners, and the servo's
+  nets alone (``keep_servo``) leave OUTI dead at fs_hot.
+
+So the F cell's nets need far less wiring than this floorplan gives them
+before any row can hold after extraction, and the wiring on x1 and x2 alone
+takes ff_hot and fs_hot out of the window, where the schematic has 5 %
+margin. The floorplan is issue 20's.
 
 Faults on the schematic (``python3 doc/studies/regulated_build/runs.py
 corners fault_g_below_one``, ``fault_aref_four_times`` and

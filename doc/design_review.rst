@@ -442,7 +442,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - Event 3 of the recover bench (2 nA, 3.6 to 3.0 V in 10 ms) at sf 85 C ends dead, held by the z ceiling, with the floor at its threshold.
      - high
      - ZL's off current (50 pA there) outweighed the servo with G at the floor. ZL is now a four-high stack against the one-finger ZN.
-     - ``python3 doc/studies/review_recover/runs.py change sf_hot,sf_hot_3v0,sf_hot_3v6 event3``: settles at 3.0, 3.3 and 3.6 V (at most 0.01 %, 201 cycles).
+     - ``python3 doc/studies/review_recover/runs.py change sf_hot,sf_hot_3v0,sf_hot_3v6 event3``: settles at 3.0, 3.3 and 3.6 V (at most 0.02 %, 201 cycles).
    * - RC3
      - The z ceiling draws ZL's off current from z in normal running at 85 C (30 pA at ff_hot, 20 nA), which raises OUTI's THD to 2.14 % there, above the 2 % stretch.
      - medium

@@ -106,7 +106,7 @@ layout/osc_core.tcl draws the block whole from the library (doc/osc_core_layout.
 
 benches/osc.sp ramps the supply and I_O together from 0 over two nominal periods, holds both, and runs 60 cycles of the nominal frequency. A power-up with I_O arriving later is event 10 of the recover bench. benches/osc_post.py prints cycles, f_khz, settle_pct, thd_pct (OUTI, then OUTQ, over the last 16 periods), idd_ua, g_reg, g_frac and headroom (doc/studies/bench_figures.rst), and prints f_khz = 0, settle_pct = 100 and thd_pct = 100 when the block does not oscillate. signoff judges the rows on the extracted layout (see below).
 
-benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). benches/recover.sp runs the block for 60 cycles and then moves the supply or I_O while it runs or interrupts both, or powers it up in 1 us or with I_O late (ten events, listed in the deck), and benches/recover_post.py prints the whole OUTI cycles after the event, the spread of the last 10 swings of both outputs and the supply current. It counts the block as dead (settle_pct = 100) where either output stops or OUTI runs outside 0.5 to 2 times the nominal 2.2e12 I_O. The recover rows of signoff/osc.toml, which are the project's own and not in the locked specification, hold each event to row 3's 5 % over at least 120 cycles: the supply steps, the power-up in 1 us and the falls of I_O at the five corners, the brown-outs and the late I_O at the corners named in the file. The post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py.
+benches/tune.sp runs the same start-up at 2, 6.32, 20, 63.2 and 200 nA, and benches/tune_post.py prints the five frequencies and one slope for each half-decade segment (0 where an end does not oscillate). benches/supply.sp runs it at 20 nA with the supply 0.3 V below, at and 0.3 V above vdd, and benches/supply_post.py prints the three frequencies and the change of the upper two against the lowest (100 where either run does not oscillate). benches/recover.sp runs the block for 60 cycles and then moves the supply or I_O while it runs or interrupts both, or powers it up in 1 us or with I_O late (ten events, listed in the deck), and benches/recover_post.py prints the whole OUTI cycles after the event, the spread of the last 10 swings of both outputs and the supply current. Its step limit is 50 points a period of the final I_O, which leaves a numerical spread of up to about 0.6 % in settle_pct on the schematic, where 100 points gave up to 0.26 %. It counts the block as dead (settle_pct = 100) where either output stops or OUTI runs outside 0.5 to 2 times the nominal 2.2e12 I_O. The recover rows of signoff/osc.toml, which are the project's own and not in the locked specification, hold each event to row 3's 5 % over at least 120 cycles: the supply steps, the power-up in 1 us and the falls of I_O at the five corners, the brown-outs and the late I_O at the corners named in the file. The post scripts share the crossing and oscillation code of benches/wave.py and benches/osc_post.py.
 
 The behavioural model of the regulated loop runs as `python3 -m analysis.amp_loop` (doc/studies/amp_loop.rst). `python3 doc/studies/regulated_build/runs.py corners|mc VARIANT` runs the osc bench on the schematic, or on the variants that the design review compares it with, at the five corners and three currents or over the 30 seeds at tt. `python3 -m analysis.tune_slope` compares the tune bench's slopes at tt with equation (8) and the slope factor n(I) of one nfet finger. The studies of the unregulated loop run as `python3 -m analysis.osc_core` with `--g-start`, `--monte-carlo`, `--lags`, `--branches` or `--compare THRESHOLD`.
 
