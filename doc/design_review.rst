@@ -504,7 +504,7 @@ exist yet says "not built yet", and its part stands in signoff/pending.
      - None, as LC7.
      - ``python3 doc/studies/latch/currents.py`` on the osc bench's run folders: 27 pA at ff_hot at 2 and 20 nA. Named in README.
    * - CS1
-     - The reviewed checkout held the new schematic with the old layout, so LVS failed with 182 against 185 devices.
+     - The review's checkout held the new schematic with the old layout, so LVS failed there with 182 devices in the layout against 185 in the schematic.
      - high
      - The layout draws the stack in the servo loop group, with the schematic.
      - ``signoff run signoff/osc.toml --only lvs`` passes, and ``sh doc/studies/review_ceiling/lvs.sh`` prints a match for the change.

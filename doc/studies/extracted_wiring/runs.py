@@ -58,9 +58,12 @@ def cells(variant):
     return "\n".join(lines) + "\n"
 
 
+# regulated_build's runs take their netlist from here
+regulated.variant = cells
+
+
 def one(job):
     variant, corner, io = job
-    regulated.variant = lambda name: cells(name)
     return job, regulated.one((variant, corner, io, 0, 60))[1]
 
 
